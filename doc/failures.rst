@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each entry gives what was seen, its cause and the fix. Figures are from schematic simulations at the corner named.
+
+Comparator decided late at the bottom tap
+-----------------------------------------
+At ss_cold on the bottom tap the comparator stayed near metastable (T about 1.0 V at the end of PHE), and bisected transition levels came out non-monotonic. The input pair ran with an effective gate voltage near 0.15 V, and the latch's reset devices fought its input PMOS devices until the amplifier outputs had fallen below about 0.6 V. The pair was widened to 8 um with a 3 um tail, the latch inputs became lvt PMOS devices and its reset devices were lengthened to 0.6 um, which gives 1.15 ns at 2 mV.
+
+Trim range half of the first estimate
+-------------------------------------
+The first bank gave 32 mV of range at the bottom tap at tt against about 65 mV expected from Veff x Cu / CL. The pair's Veff was 0.14 V at the bottom tap with a 1 um tail, and the bank's off-state capacitance makes up about half of CL. A wider tail and a 0.2 um unit length (Cu 0.45 fF) brought the range to 40 mV at tt and 33 mV at ss_cold.
+
+Sampler on-resistance hump at 1.0 V
+-----------------------------------
+With standard-threshold PMOS devices the sampler's on-resistance at ss_cold varied by about 700 ohm over the range. Low-threshold devices brought 0.8, 1.2 and 1.6 V within 221 ohm, but a check at 1.0 V then showed 1.8 kohm, where neither device of the transmission gate is well on at 1.7 V and 0 C. The slice bench measures aperture delay only at the two ends of the range, so this hump is not yet in any figure. It stays open.
+
+Clock driver sized for the wrong load
+-------------------------------------
+The clock driver was first sized for 1.4 pF on each of PHS and PHSB, while the sampler with 100 fF hold capacitors presented about 4.6 pF on PHSB. The hold capacitors were halved to 53 fF with half-size gates, the phase loads were measured on a slice (43 fF on PHS, 143 fF on PHSB and 37 fF on PHE for each slice), and the PHS and PHE stages were scaled to them. PHS and PHSB then cross within 8 ps at all three corners.
+
+Phase lines fed from one end
+----------------------------
+Fed from the bottom of the array, PHS reached the top 52 to 66 ps late on a 1 um met2 line, and the gap from PHS falling to PHE rising fell to 28 ps at the far end. The lines are now 3 um met3 and fed at the middle of the array.
+
+Ladder taps recover slowly from the sampler's kick
+--------------------------------------------------
+With about 1 kohm at the middle of the ladder, a tap returns to within 0.18 mV (one hold capacitor) or 0.35 mV (two, in test mode) of its DC value by the end of tracking at ss_cold, against 0.1 mV wanted. Larger tap capacitors do not help, because the error is the kick's average current through the ladder. It stays open and is measured by the convert bench's shift between test mode and conversion.
+
+MOS decoupling capacitor wired on the drain
+-------------------------------------------
+A first check of the tap capacitor showed 3 fF, because the tap was on the drain pin. The kit orders the pins d g s b, so the tap now goes to the gate pin.
+
+Netlist parsing grows with the square of the device count
+---------------------------------------------------------
+A deck of 31 comparators took 160 s to parse against 0.3 s of simulation a decision, and 16 comparators took four times as long as 8. The benches load a deck once and run every decision in the same ngspice session through its shared library, so the cost is paid once a run.
+
+Encoder settling close to its budget
+------------------------------------
+The first encoder settled in 1155 ps at ss_cold against the 1.2 ns budget. The NAND4 pull-ups (0.42 um) into the merge gate took 210 ps at tt, and the minority gate's two series PMOS devices were slow. The NAND4 PMOS devices were widened to 0.64 um, the NAND2 NMOS devices to 0.84 um and the minority gate's PMOS devices to 0.70 um, which gives 957 ps at ss_cold with each T pin under 6.7 fF.

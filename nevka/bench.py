@@ -1,0 +1,111 @@
+"""What the converter's benches share: conditions from signoff, the deck around the cells, and the drive."""
+
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+from nevka.ngspice import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = {"nevka_comparator": [], "nevka_slice": ["nevka_comparator"], "nevka_encoder": [],
+           "nevka_core": ["nevka_comparator", "nevka_slice", "nevka_encoder"]}
+
+LOGIC_OHMS = 2000  # a kit flip-flop's output, which drives the trim lines and TM
+CLOCK_OHMS = 50
+REFERENCE_OHMS = 10
+INPUT_OHMS = 50
+EDGE = 50e-12
+
+
+@dataclasses.dataclass(frozen=True)
+class Conditions:
+    corner: str
+    vdd: float
+    temp: float
+    vrefp: float
+    vrefn: float
+    fclk: float
+    seed: str
+    folder: Path
+
+    @property
+    def period(self):
+        return 1 / self.fclk
+
+    @property
+    def lsb(self):
+        return (self.vrefp - self.vrefn) / 32
+
+    def tap(self, position):
+        return self.vrefn + position * self.lsb
+
+
+def conditions():
+    try:
+        return Conditions(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                          float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFN"]),
+                          float(os.environ["SIGNOFF_FCLK"]), os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise SimulationError(f"not run under signoff: {missing} unset") from None
+
+
+def deck(run, title, parents, body):
+    """Write the deck: signoff's header and cells, the parent cells, then the bench."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    wanted = []
+    for parent in parents:
+        for name in PARENTS[parent] + [parent]:
+            if name not in wanted:
+                wanted.append(name)
+    own = [(ROOT / "cells" / f"{name}.spice").read_text() for name in wanted]
+    path = run.folder / f"{title.split()[0]}.sp"
+    path.write_text("\n".join([f"* {title}", header, cells, *own, *body, ".end", ""]))
+    return path
+
+
+def supplies(run):
+    return [f"Vvdd vdd 0 dc {run.vdd}",
+            f"Vrefp refp_source 0 dc {run.vrefp}", f"Rrefp refp_source vrefp {REFERENCE_OHMS}",
+            f"Vrefn refn_source 0 dc {run.vrefn}", f"Rrefn refn_source vrefn {REFERENCE_OHMS}"]
+
+
+def clock(run, first_rise):
+    """CLK low until the first rising edge, then a 50% square wave."""
+    half = run.period / 2
+    return [f"Vclk clk_source 0 pulse(0 {run.vdd} {first_rise - EDGE / 2:g} {EDGE:g} {EDGE:g} {half - EDGE:g} {run.period:g})",
+            f"Rclk clk_source clk {CLOCK_OHMS}"]
+
+
+def logic_line(name, node, level):
+    """A static logic input driven through a flip-flop's output resistance."""
+    return [f"V{name} {name}_source 0 dc {level}", f"R{name} {name}_source {node} {LOGIC_OHMS}"]
+
+
+def ladder(nodes="vrefn vrefp"):
+    low, high = nodes.split()
+    lines = []
+    for slice_index in range(8):
+        bottom = low if slice_index == 0 else f"tap{4 * slice_index}"
+        top = high if slice_index == 7 else f"tap{4 * slice_index + 4}"
+        inner = " ".join(f"tap{4 * slice_index + j}" for j in (1, 2, 3))
+        lines.append(f"Xladder{slice_index} {bottom} {top} {inner} 0 nevka_ladder4")
+    return lines
+
+
+def session(run, name):
+    return Session(run.folder / f"{name}.log")
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(body):
+    """Run a bench, so that any failure ends it with a message and a non-zero exit."""
+    try:
+        body()
+    except Exception as error:
+        print(f"bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

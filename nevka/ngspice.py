@@ -1,0 +1,95 @@
+"""A shared-library ngspice session that keeps one circuit loaded across many short analyses."""
+
+import ctypes
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+# lines that make a result worthless; a failed measure is handled where it is used
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|unable to open|too (few|many) parameters for subcircuit|could not find a valid modelname|"
+                   r"undefined parameter|unknown subckt", re.I)
+
+
+class Session:
+    """One ngspice instance per process: libngspice keeps global state, so a second session is refused."""
+
+    _open = False
+
+    def __init__(self, log_path, library="libngspice.so.0"):
+        if Session._open:
+            raise SimulationError("only one ngspice session can run in a process")
+        Session._open = True
+        self.log = open(log_path, "w")
+        self.errors = []
+        self._lib = ctypes.CDLL(library)
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._callbacks = (_SEND_CHAR(self._on_text), _SEND_STAT(lambda *_: 0), _EXIT(self._on_exit))
+        self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
+        for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"):
+            self.command(line)
+
+    def _on_text(self, text, _id, _user):
+        line = text.decode(errors="replace")
+        line = re.sub(r"^(stdout|stderr) ", "", line)
+        self.log.write(line + "\n")
+        if FATAL.search(line):
+            self.errors.append(line.strip())
+        return 0
+
+    def _on_exit(self, status, _unload, _quit, _id, _user):
+        self.errors.append(f"ngspice exited with status {status}")
+        return 0
+
+    def command(self, text):
+        self.errors.clear()
+        self.log.write(f"> {text}\n")
+        self.log.flush()
+        status = self._lib.ngSpice_Command(text.encode())
+        if status != 0 or self.errors:
+            raise SimulationError(f"'{text[:80]}' failed: {'; '.join(self.errors[:2]) or f'status {status}'}")
+
+    def load(self, deck_path):
+        self.command(f"source {Path(deck_path).resolve()}")
+
+    def vector(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length <= 0:
+            raise SimulationError(f"no vector {name}")
+        return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
+    def tran(self, step, stop, start=0.0, max_step=None):
+        self.command("destroy all")
+        self.command(f"tran {step:g} {stop:g} {start:g}" + (f" {max_step:g}" if max_step else ""))
+
+    def value_at(self, name, time):
+        """The vector's value at a time, linearly interpolated on the analysis's own points."""
+        return float(np.interp(time, self.vector("time"), self.vector(name)))
+
+    def close(self):
+        self.log.close()
+
+
+def read_header_and_netlist():
+    """The corner's header and the cells under test, as signoff hands them to a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run under signoff: {', '.join(missing)} unset")
+    return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text()
