@@ -1,3 +1,5 @@
+import time
+
 import numpy as np
 
 from nevka import array as comparators
@@ -33,21 +35,26 @@ def circuit(run, slope):
     return lines
 
 
-def held_difference(array, position):
-    """Differential input held by one comparator at its second sample, just before its tail turns on."""
+def held_differences(array, positions):
+    """Differential input held by each comparator at the first sample, just before its tail turns on."""
     run, session = array.run, array.session
-    node = held_input(position)
-    slice_index = (position - 1) // 4
-    session.command(f"save v({node}.inp) v({node}.inn) v(xcore.phe{slice_index})")
-    session.tran(20e-12, 2.25 * run.period)
-    time = session.vector("time")
-    evaluate = measure.crossing(time, session.vector(f"v(xcore.phe{slice_index})"), run.vdd / 2, 1.5 * run.period, rising=True)
+    nodes = [held_input(position) for position in positions]
+    places = sorted({(position - 1) // 4 for position in positions})
+    session.command("save " + " ".join(f"v({node}.inp) v({node}.inn)" for node in nodes) + " " + " ".join(f"v(xcore.phe{place})" for place in places))
+    session.tran(comparators.FINE_STEP, 1.25 * run.period)
+    points = session.vector("time")
+    held = []
+    for position, node in zip(positions, nodes):
+        phase = session.vector(f"v(xcore.phe{(position - 1) // 4})")
+        evaluate = measure.crossing(points, phase, run.vdd / 2, 0.5 * run.period, rising=True) - 10e-12
+        held.append(session.value_at(f"v({node}.inp)", evaluate) - session.value_at(f"v({node}.inn)", evaluate))
     session.command("save " + " ".join(array.saved))
-    return session.value_at(f"v({node}.inp)", evaluate - 10e-12) - session.value_at(f"v({node}.inn)", evaluate - 10e-12)
+    return np.array(held)
 
 
 def convert():
     run = bench.conditions()
+    bench.source("a schematic simulation")
     first = run.vrefn - 1.25 * run.lsb
     clocks = int(np.ceil((run.vrefp - run.vrefn + 2.5 * run.lsb) / run.lsb * SAMPLES_PER_CODE)) + 1
     slope = run.lsb / SAMPLES_PER_CODE / run.period
@@ -61,27 +68,29 @@ def convert():
     codes = comparators.calibrate(array)
 
     # shift between test mode and conversion
+    array.set_test_mode(True)
+    in_test = held_differences(array, SHIFT_POSITIONS)
+    array.set_test_mode(False)
     shifts = []
-    for position in SHIFT_POSITIONS:
-        array.set_test_mode(True)
-        in_test = held_difference(array, position)
-        array.set_test_mode(False)
+    for index, position in enumerate(SHIFT_POSITIONS):
         session.command(f"alter vhold dc={taps[position - 1]:.9g}")
-        shifts.append(held_difference(array, position) - in_test)
+        shifts.append(held_differences(array, [position])[0] - in_test[index])
 
     # rising ramp, its first counted sample at the second edge
     session.command(f"alter vhold dc={first - 1.5 * run.period * slope:.9g}")
     session.command("alter venable dc=1")
     session.command("save " + " ".join(f"v(d{bit})" for bit in range(5)) + " v(vdd) i(vvdd) v(refp_source) i(vrefp) v(refn_source) i(vrefn)")
     stop = (clocks + 2.5) * run.period
-    session.tran(50e-12, stop)
-    time = session.vector("time")
+    started = time.process_time()
+    session.tran(comparators.COARSE_STEP, stop)
+    ramp_seconds = time.process_time() - started
+    time_points = session.vector("time")
     # the sample of edge n is registered at edge n+1 and read 0.6 periods later
     reads = (np.arange(clocks) + 2.5 + 0.6) * run.period
     reads = reads[reads < stop]
-    bits = [np.interp(reads, time, session.vector(f"v(d{bit})")) for bit in range(5)]
+    bits = [np.interp(reads, time_points, session.vector(f"v(d{bit})")) for bit in range(5)]
     output = measure.code_from_bits(bits, run.vdd / 2)
-    power = measure.average_power(time, [(session.vector("v(vdd)"), -session.vector("i(vvdd)")),
+    power = measure.average_power(time_points, [(session.vector("v(vdd)"), -session.vector("i(vvdd)")),
                                          (session.vector("v(refp_source)"), -session.vector("i(vrefp)")),
                                          (session.vector("v(refn_source)"), -session.vector("i(vrefn)"))],
                                   2.5 * run.period, POWER_PERIODS, run.period)
@@ -95,6 +104,7 @@ def convert():
         table.writelines(f"{index},{code}\n" for index, code in enumerate(output))
     print("codes: " + " ".join(map(str, output)), flush=True)
     print("calibrated trim codes: " + " ".join(map(str, codes)), flush=True)
+    print(f"cpu: {ramp_seconds / (stop / run.period):.1f} s a clock of nevka_core, {time.process_time():.0f} s in all", flush=True)
     print("shift at positions " + ", ".join(f"{position}: {1e3 * shift:+.3f} mV" for position, shift in zip(SHIFT_POSITIONS, shifts)), flush=True)
 
 

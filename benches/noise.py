@@ -1,3 +1,5 @@
+import time
+
 import numpy as np
 
 from nevka import bench, measure, noise
@@ -45,6 +47,7 @@ def window(run, session):
 
 def noise_bench():
     run = bench.conditions()
+    bench.source("an estimate from .noise on the schematic")
     path = bench.deck(run, "noise comparator at the top tap", ["nevka_comparator"], circuit(run))
     session = bench.session(run, "noise")
     session.load(path)
@@ -62,6 +65,7 @@ def noise_bench():
     bench.figure("vn_top_mv", 1e3 * noise.combined(sampled, amplifier))
     print(f"estimate from .noise: integration window {1e12 * integration:.0f} ps, amplifier {1e3 * amplifier:.3f} mV rms, "
           f"sampled {1e3 * sampled:.3f} mV rms", flush=True)
+    print(f"cpu: {time.process_time():.0f} s", flush=True)
 
 
 bench.main(noise_bench)

@@ -1,5 +1,8 @@
+import time
+
 import numpy as np
 
+from nevka import array as comparators
 from nevka import bench, measure
 
 SLOPE = 0.2e9  # V/s: a -1 dBFS tone at 97.5 MHz crosses mid-scale at 0.218 V/ns
@@ -35,7 +38,7 @@ def circuit(run, place, low, high):
     lines.append(f"Xslice vin vlo vhi {phases} {phases} tm {' '.join(trims)} t0 t1 t2 t3 vdd 0 nevka_slice")
 
     # encoder input gates on the slice outputs, the rest of the thermometer held
-    first = 1 if place == 0 else 29
+    first = 4 * place + 1
 
     def thermometer(position):
         if first <= position < first + 4:
@@ -61,19 +64,19 @@ class Slice:
             self.session.command(f"alter vtrim{position}_{bit} dc={self.run.vdd if code >> bit & 1 else 0}")
         self.codes[position] = code
 
-    def decide(self, position, level, slope=0.0):
+    def decide(self, position, level, slope=0.0, fine=True):
         self.session.command(f"alter vhold dc={level:.9g}")
         self.session.command(f"alter vslope dc={slope:g}")
         self.session.command("alter vjump dc=0")
         read = 1.25 * self.run.period
         self.session.command(f"save v(t{position})")
-        self.session.tran(200e-12, read)
+        self.session.tran(comparators.FINE_STEP if fine else comparators.COARSE_STEP, read)
         self.runs += 1
         return self.session.value_at(f"v(t{position})", read) > self.run.vdd / 2
 
-    def level(self, position, code, around, span, steps=13, slope=0.0):
+    def level(self, position, code, around, span, steps=13, slope=0.0, fine=True):
         self.set_code(position, code)
-        found = measure.bisect(lambda levels: np.array([self.decide(position, levels[0], slope)]),
+        found = measure.bisect(lambda levels: np.array([self.decide(position, levels[0], slope, fine)]),
                                [around - span], [around + span], steps)
         return float(found[0])
 
@@ -102,12 +105,16 @@ class Slice:
 
 def slice_bench():
     run = bench.conditions()
-    ends = {"bottom": (0, run.vrefn, run.vrefn + 4 * run.lsb, range(4), 0), "top": (7, run.vrefp - 4 * run.lsb, run.vrefp, range(3), 2)}
+    bench.source("a schematic simulation")
+    lsb = run.lsb
+    ends = {"bottom": (0, run.vrefn, run.vrefn + 4 * lsb, range(4), 0),
+            "middle": (2, run.vrefn + 8 * lsb, run.vrefn + 12 * lsb, range(4), None),
+            "top": (7, run.vrefp - 4 * lsb, run.vrefp, range(3), 2)}
     figures, apertures = {}, []
     session = bench.session(run, "slice")
     for end, (place, low, high, positions, measured) in ends.items():
         path = bench.deck(run, f"slice_{end} slice at the {end} of the range", ["nevka_slice"], circuit(run, place, low, high))
-        if end == "top":
+        if end != "bottom":
             session.command("remcirc")
         session.load(path)
         unit = Slice(run, session, place)
@@ -122,15 +129,20 @@ def slice_bench():
             moved = unit.level(position, 64, middles[position], 0.15, steps=12, slope=SLOPE)
             apertures.append((end, position, (middles[position] - moved) / SLOPE))
 
+        if measured is None:
+            print(f"{end}: {unit.runs} runs", flush=True)
+            continue
+
         # trim of the end tap
-        lowest = unit.level(measured, 0, middles[measured] - 0.125, 0.126, steps=11)
-        highest = unit.level(measured, 127, middles[measured] + 0.125, 0.126, steps=11)
+        lowest = unit.level(measured, 0, middles[measured] - 0.125, 0.126, steps=9, fine=False)
+        highest = unit.level(measured, 127, middles[measured] + 0.125, 0.126, steps=9, fine=False)
         if end == "top":
-            below = unit.level(measured, 63, middles[measured] - 0.0035, 0.0045, steps=9)
+            below = unit.level(measured, 63, middles[measured] - 0.0035, 0.0045, steps=8)
             figures["step_mv"] = 1e3 * measure.trim_step([lowest], [below], [middles[measured]], [highest])[0]
         else:
             figures["range_mv"] = 1e3 * measure.trim_range([lowest], [middles[measured]], [highest])[0]
-            figures["tdec_ns"] = 1e9 * unit.decision_time(measured, highest)
+            trip = unit.level(measured, 127, highest, 0.001, steps=6)
+            figures["tdec_ns"] = 1e9 * unit.decision_time(measured, trip)
         unit.set_code(measured, 64)
         print(f"{end}: {unit.runs} runs", flush=True)
 
@@ -139,8 +151,9 @@ def slice_bench():
     for name, value in figures.items():
         bench.figure(name, value)
     for end, position, delay in apertures:
-        first = 1 if end == "bottom" else 29
+        first = {"bottom": 1, "middle": 9, "top": 29}[end]
         print(f"aperture delay at position {first + position}: {1e12 * delay:.1f} ps", flush=True)
+    print(f"cpu: {time.process_time():.0f} s", flush=True)
 
 
 bench.main(slice_bench)

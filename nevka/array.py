@@ -5,6 +5,8 @@ import numpy as np
 from nevka import bench, measure
 
 POSITIONS = np.arange(1, 32)
+FINE_STEP = 20e-12
+COARSE_STEP = 50e-12
 
 
 def circuit(run):
@@ -64,16 +66,20 @@ class Array:
             self.session.command(f"alter vin{POSITIONS[index]} dc={levels[index]:.9g}")
         self.inputs = np.array(levels, dtype=float)
 
-    def decide(self):
-        """True where the comparator read 1."""
+    def decide(self, fine=True):
+        """True where the comparator read 1.
+
+        The largest time step sets how well a small overdrive is resolved: 20 ps stays within about 0.04 mV
+        of a 10 ps run, 50 ps within about 0.2 mV, and 100 ps can flip a decision several mV from the level.
+        """
         read = 1.25 * self.run.period
-        self.session.tran(200e-12, read)
+        self.session.tran(FINE_STEP if fine else COARSE_STEP, read)
         self.decisions += 1
         return np.array([self.session.value_at(name, read) for name in self.saved]) > self.run.vdd / 2
 
-    def decide_inputs(self, levels):
+    def decide_inputs(self, levels, fine=True):
         self.set_inputs(levels)
-        return self.decide()
+        return self.decide(fine)
 
 
 def calibrate(array):
@@ -93,7 +99,7 @@ def calibrate(array):
     return codes
 
 
-def level_at(array, codes, low, high, steps):
+def level_at(array, codes, low, high, steps, fine=True):
     array.set_test_mode(False)
     array.set_codes(codes)
-    return measure.bisect(array.decide_inputs, low, high, steps)
+    return measure.bisect(lambda levels: array.decide_inputs(levels, fine), low, high, steps)

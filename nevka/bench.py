@@ -98,6 +98,11 @@ def session(run, name):
     return Session(run.folder / f"{name}.log")
 
 
+def source(words):
+    """Say where the figures come from: the cells are simulated from their SPICE netlists, no layout yet."""
+    print(f"figures from {words}", flush=True)
+
+
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 

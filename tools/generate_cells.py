@@ -70,8 +70,9 @@ def core():
             fourth, trims = phases, [f"TRIM{28 * place + i}" for i in range(28)]
             outputs = [f"T{4 * place + j + 1}" for j in range(4)]
         else:
-            lines.append("* position 32 is the dummy: held, tail off, trim at zero")
-            fourth, trims = ["VSS", "VDD", "VSS"], [f"TRIM{196 + i}" for i in range(21)] + ["VSS"] * 7
+            lines.append("* position 32 is the dummy: tail off, trim at zero, gates left tracking")
+            lines.append("* held gates would leave its capacitors floating, and the operating point then needs gmin stepping")
+            fourth, trims = ["VDD", "VSS", "VSS"], [f"TRIM{196 + i}" for i in range(21)] + ["VSS"] * 7
             outputs = ["T29", "T30", "T31", "TDUMMY"]
         words = ["VIN", taps[place], taps[place + 1], *phases, *fourth, "TM", *trims, *outputs, "VDD", "VSS", "nevka_slice"]
         lines += wrapped(f"Xslice{place}", words)

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again after the first cut changed it. Each finding below is a case that was worked through the plan and failed. The last column names the bench or run that now covers it, or the part of the work that will.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The latch's own nodes reset low, so both inputs of the NAND set-reset latch are low through every reset and every comparator reads 1 (code 31 for any input, calibration ends at 127).
+     - serious
+     - Inverters between the latch nodes and the NAND latch, so SB and RB are high in reset.
+     - convert bench (codes follow the ramp with no missing code); slice bench (the decision is checked to hold through reset for both signs of overdrive).
+   * - DR-2
+     - Kickback of 31 input pairs through the 50 ohm VIN source shifts the transition levels by 5 to 20 mV in conversion but not in test mode, so calibration cannot see it.
+     - serious
+     - Every comparator samples onto matched capacitors before its tail turns on, in both modes.
+     - convert bench: shift of the held input difference between test mode and conversion at positions 1, 16 and 31 (project row tm_shift, at most 1 mV); trim bench: residual sigma and DNL from levels searched in conversion after calibration in test mode.
+   * - DR-3
+     - A hard-switch tail gives Veff near 1.1 V at the top tap, and a 2.5 mV step then needs about 150 fF per output, which breaks the power limit.
+     - serious
+     - Smaller Veff at the top and CL near 90 fF. The first cut reaches Veff of about 0.35 V at the top tap with a plain switch tail, because the kit's lvt threshold leaves little headroom.
+     - power row (convert bench); trim_step and trim_range rows (trim bench, three corners); slice bench at both ends.
+   * - DR-4
+     - With the sampling instant in the middle of the integration window, the bottom tap samples about 400 ps later than the top.
+     - serious
+     - The sampler's opening edge sets the sampling instant at every tap.
+     - slice bench: aperture delay a tap and project row aperture_spread.
+   * - DR-5
+     - Level searches on the whole core take about 1,600 clocks, beyond any run limit.
+     - serious
+     - One array deck a sample, searches by bisection of short runs, the core only for the convert bench.
+     - CI wall time printed by .ci/run; CPU times a bench in the README.
+   * - DR-6
+     - CAL_START detected in the gated clock domain misses the second insertion, and a CAL_START held through reset starts a calibration.
+     - moderate
+     - Synchronise TM and CAL_START on the ungated clock, edge history reset to 1, start clears CAL_DONE.
+     - logic bench, not built yet (listed in signoff/pending).
+   * - DR-7
+     - Clock skew along the array adds to the aperture spread (75 ps gives a second harmonic of -39.6 dBc).
+     - moderate
+     - Phase lines fed at the middle of the array on 3 um met3.
+     - slice bench aperture figure, with the slice placed at its end of the phase lines.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification, before the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-8
+     - The sampler's on-resistance changes with input level, and so does the time its capacitor lags the input. A change from 0.5 to 2.5 kohm on 100 fF is 200 ps, far outside the 60 ps spread, while DC searches and a slow ramp cannot show it.
+     - serious
+     - Aperture delay is defined as the shift of a transition level on a near-Nyquist slope (0.2 V/ns) divided by that slope, with the 50 ohm source and every sampler load.
+     - slice bench, project row aperture_spread, at positions 1 to 4, 9 to 12 and 29 to 31. All 31 taps for the model come with the model.
+   * - DR-9
+     - A part is trimmed once at the tester's temperature and used at the other end of the range. With 9 mV of pre-trim sigma and Veff moving about 20% over 85 C, the residual grows from 1.5 to about 2.4 mV while every bench, which calibrates at its own corner, passes.
+     - serious
+     - Project rows that calibrate at one supply and temperature, keep the codes and measure residual sigma and DNL at the other ends of both ranges, with the same mismatch sample.
+     - not built yet; listed in signoff/pending.
+   * - DR-10
+     - One deck a tap, each with the same seed, draws the same mismatch in all 31 comparators, so residual sigma and DNL come out near zero whatever the real spread.
+     - serious
+     - The trim bench simulates one deck a sample with the whole ladder and all 31 comparators, so one seed draws one ladder and 31 different comparators. It fails if the code-64 offsets spread by less than 0.5 mV with mismatch on.
+     - trim bench.
+   * - DR-11
+     - With TM and CAL_START high while RST_N is released, two-stage synchronisers that reset to 0 give a rising edge at the second clock, and a calibration starts.
+     - moderate
+     - Both CAL_START synchroniser stages reset to 1 as well as the edge history, and a logic test releases RST_N with TM and CAL_START already high.
+     - logic bench, not built yet; the rule is in the logic's pending entry.
+
+Review of the first cut
+-----------------------
+
+The changed plan was reviewed with the cells of the first cut. The reviewer ran short ngspice checks of one sampler and one slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - The static test-mode mux sits in series with the clocked gate, so the hold capacitor charges through 669 to 1794 ohm at ss_cold. The effective sampling instant then moves by 189 ps over the range at ss_cold and 97 ps at tt, largest near 1.0 V. An ideal 5-bit converter with only these delays gives 29.6 dB SNDR at tt and 26.8 dB at ss_cold.
+     - serious
+     - Take the mux out of the series path by gating the phases with TM (VIN gate on PHS with TM low, tap gate on PHS with TM high), then size for a spread of at most 60 ps over 0.8 to 1.6 V in 0.1 V steps at ss_cold. Not in the first cut.
+     - slice bench, project row aperture_spread; listed in signoff/pending until met.
+   * - DR-13
+     - Aperture delay measured only at the two ends of the range misses the largest delays at 1.0 to 1.1 V, so the spread row passes while the real spread is about 94 ps.
+     - moderate
+     - The slice bench also rebiases the slice to 1.0 to 1.1 V (positions 9 to 12).
+     - slice bench.
+   * - DR-14
+     - Power is over the limit: the clock driver takes 3.3 mW with the measured phase loads and 31 comparators take about 3.95 mW, about 7.9 mW in all against 6 mW.
+     - serious
+     - Remove the PMOS sampling gates and their PHSB load with the fix of DR-12, shrink the clock driver in proportion, and stop the tail once the latch has decided. Not in the first cut.
+     - power row (convert bench); listed in signoff/pending until met.
+   * - DR-15
+     - A check that fails when two comparators' offsets agree to 0.1 uV fails most correct runs, because bisected levels fall on a grid (two of 31 tie in 69 to 88% of samples).
+     - moderate
+     - The check fails only when the spread of the code-64 offsets is under 0.5 mV.
+     - trim bench.
+   * - DR-16
+     - The trim bench's CPU line was set for per-tap decks. One deck of 31 comparators with about 60 restarted runs costs 5.8 to 23 minutes a run, depending on the time step.
+     - minor
+     - The searches run with a 200 ps largest time step and read the first sample. Measured costs are in the README.
+     - CI wall time printed by .ci/run.
