@@ -18,7 +18,8 @@ def circuit(run, place, low, high):
     lines += [f"Vlow low_source 0 dc {low}", f"Rlow low_source vlo {bench.REFERENCE_OHMS}",
               f"Vhigh high_source 0 dc {high}", f"Rhigh high_source vhi {bench.REFERENCE_OHMS}"]
     lines += ["Vhold hold 0 dc 0", "Vslope slope 0 dc 0", "Vjump jump 0 dc 0",
-              f"Bin in_source 0 v = v(hold) + v(slope) * min(max(time - {1.5 * run.period:.6g}, {-WINDOW:g}), {WINDOW:g})"
+              # the slope runs through the first sampling edge, the step sits between the first two
+              f"Bin in_source 0 v = v(hold) + v(slope) * min(max(time - {0.5 * run.period:.6g}, {-WINDOW:g}), {WINDOW:g})"
               f" + v(jump) * tanh((time - {run.period:.6g}) / 100p)",
               f"Rin in_source vin {bench.INPUT_OHMS}", "Cwbus vin 0 3p"]
     lines += ["Xclock clk phs phsb phe ckr vdd 0 nevka_clkdrv", "Cwckr ckr 0 150f"]
@@ -122,11 +123,11 @@ def slice_bench():
             unit.set_code(position, 64)
         session.command("op")
         taps = [session.vector(f"v(xslice.tap{position + 1})")[0] for position in range(3)] + [high]
-        middles = {position: unit.level(position, 64, taps[position], 0.064, steps=11) for position in positions}
+        middles = {position: unit.level(position, 64, taps[position], 0.032, steps=9) for position in positions}
 
         # aperture delay from the level shift on a steep slope
         for position in positions:
-            moved = unit.level(position, 64, middles[position], 0.15, steps=12, slope=SLOPE)
+            moved = unit.level(position, 64, middles[position], 0.08, steps=10, slope=SLOPE)
             apertures.append((end, position, (middles[position] - moved) / SLOPE))
 
         if measured is None:
