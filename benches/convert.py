@@ -31,7 +31,7 @@ def circuit(run, slope):
         for bit in range(7):
             lines += bench.logic_line(f"trim{position}_{bit}", f"trim{position}_{bit}", 0)
             trims.append(f"trim{position}_{bit}")
-    lines.append(f"Xcore vin vrefp vrefn clk tm {' '.join(trims)} {outputs} d0 d1 d2 d3 d4 vdd 0 nevka_core")
+    lines.append(f"Xcore vin vrefp vrefn clk tm {' '.join(trims)} {outputs} d0 d1 d2 d3 d4 supply 0 nevka_core")
     return lines
 
 
@@ -79,7 +79,7 @@ def convert():
     # rising ramp, its first counted sample at the second edge
     session.command(f"alter vhold dc={first - 1.5 * run.period * slope:.9g}")
     session.command("alter venable dc=1")
-    session.command("save " + " ".join(f"v(d{bit})" for bit in range(5)) + " v(vdd) i(vvdd) v(refp_source) i(vrefp) v(refn_source) i(vrefn)")
+    session.command("save " + " ".join(f"v(d{bit})" for bit in range(5)) + " v(supply) i(vvdd) v(refp_source) i(vrefp) v(refn_source) i(vrefn)")
     stop = (clocks + 2.5) * run.period
     started = time.process_time()
     session.tran(comparators.COARSE_STEP, stop)
@@ -90,7 +90,7 @@ def convert():
     reads = reads[reads < stop]
     bits = [np.interp(reads, time_points, session.vector(f"v(d{bit})")) for bit in range(5)]
     output = measure.code_from_bits(bits, run.vdd / 2)
-    power = measure.average_power(time_points, [(session.vector("v(vdd)"), -session.vector("i(vvdd)")),
+    power = measure.average_power(time_points, [(session.vector("v(supply)"), -session.vector("i(vvdd)")),
                                          (session.vector("v(refp_source)"), -session.vector("i(vrefp)")),
                                          (session.vector("v(refn_source)"), -session.vector("i(vrefn)"))],
                                   2.5 * run.period, POWER_PERIODS, run.period)

@@ -11,7 +11,7 @@ SWING = 0.4  # output fall at which the latch's PMOS devices take over from the 
 def circuit(run):
     tap = run.tap(POSITION)
     lines = bench.supplies(run) + bench.clock(run, run.period / 2) + bench.ladder()
-    lines += ["Xclock clk phs phsb phe ckr vdd 0 nevka_clkdrv", "Cwckr ckr 0 150f", "Cwphs phs 0 1.2p", "Cwphsb phsb 0 1.2p", "Cwphe phe 0 0.5p"]
+    lines += ["Xclock clk phs phsb phe ckr supply 0 nevka_clkdrv", "Cwckr ckr 0 150f", "Cwphs phs 0 1.2p", "Cwphsb phsb 0 1.2p", "Cwphe phe 0 0.5p"]
     lines += bench.logic_line("tm", "tm", 0)
     trims = []
     for bit in range(7):
@@ -20,15 +20,15 @@ def circuit(run):
 
     # comparator in operation, for the integration window
     lines += [f"Vin in_source 0 dc {tap + 1e-3}", f"Rin in_source in {bench.INPUT_OHMS}",
-              f"Xc in tap{POSITION} phs phsb phe tm {' '.join(trims)} t tb vdd 0 nevka_comparator", "Cwt t 0 15f"]
+              f"Xc in tap{POSITION} phs phsb phe tm {' '.join(trims)} t tb supply 0 nevka_comparator", "Cwt t 0 15f"]
 
     # sampler held in tracking, for the sampled noise
     lines += [f"Vsample sample_source 0 dc {tap} ac 0", f"Rsample sample_source sample_in {bench.INPUT_OHMS}",
-              f"Xsampler sample_in tap{POSITION} vdd 0 0 sample_p sample_n vdd 0 nevka_sampler"]
+              f"Xsampler sample_in tap{POSITION} supply 0 0 sample_p sample_n supply 0 nevka_sampler"]
 
     # amplifier frozen part way through its integration
     lines += [f"Vcommon common 0 dc {tap}", "Vsignal amp_p common dc 0 ac 1",
-              "Xamp amp_p common vdd hold_p hold_n vdd 0 nevka_dynamp",
+              "Xamp amp_p common supply hold_p hold_n supply 0 nevka_dynamp",
               f"Vhold_p hold_p 0 dc {run.vdd - SWING / 2}", f"Vhold_n hold_n 0 dc {run.vdd - SWING / 2}",
               "Hsense_p sense_p 0 Vhold_p 1", "Hsense_n sense_n 0 Vhold_n 1"]
     return lines

@@ -22,7 +22,7 @@ def circuit(run, place, low, high):
               f"Bin in_source 0 v = v(hold) + v(slope) * min(max(time - {0.5 * run.period:.6g}, {-WINDOW:g}), {WINDOW:g})"
               f" + v(jump) * tanh((time - {run.period:.6g}) / 100p)",
               f"Rin in_source vin {bench.INPUT_OHMS}", "Cwbus vin 0 3p"]
-    lines += ["Xclock clk phs phsb phe ckr vdd 0 nevka_clkdrv", "Cwckr ckr 0 150f"]
+    lines += ["Xclock clk phs phsb phe ckr supply 0 nevka_clkdrv", "Cwckr ckr 0 150f"]
     for phase in ("phs", "phsb", "phe"):
         for segment in range(8):
             before = phase if segment in (3, 4) else f"{phase}{segment + 1 if segment < 3 else segment - 1}"
@@ -36,7 +36,7 @@ def circuit(run, place, low, high):
             lines += bench.logic_line(f"trim{position}_{bit}", f"trim{position}_{bit}", 0)
             trims.append(f"trim{position}_{bit}")
     phases = f"phs{place} phsb{place} phe{place}"
-    lines.append(f"Xslice vin vlo vhi {phases} {phases} tm {' '.join(trims)} t0 t1 t2 t3 vdd 0 nevka_slice")
+    lines.append(f"Xslice vin vlo vhi {phases} {phases} tm {' '.join(trims)} t0 t1 t2 t3 supply 0 nevka_slice")
 
     # encoder input gates on the slice outputs, the rest of the thermometer held
     first = 4 * place + 1
@@ -44,11 +44,11 @@ def circuit(run, place, low, high):
     def thermometer(position):
         if first <= position < first + 4:
             return f"t{position - first}"
-        return "vdd" if position < first else "0"
+        return "supply" if position < first else "0"
 
     for position in range(max(first - 1, 1), min(first + 5, 32)):
         inputs = " ".join(thermometer(index) for index in (position - 1, position + 1, position))
-        lines += [f"Xmajority{position} {inputs} ub{position} vdd 0 nevka_minority3", f"Cwub{position} ub{position} 0 2f"]
+        lines += [f"Xmajority{position} {inputs} ub{position} supply 0 nevka_minority3", f"Cwub{position} ub{position} 0 2f"]
     for position in range(4):
         lines.append(f"Cwlogic{position} t{position} 0 4f")
     return lines

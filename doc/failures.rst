@@ -38,3 +38,11 @@ A deck of 31 comparators took 160 s to parse against 0.3 s of simulation a decis
 Encoder settling close to its budget
 ------------------------------------
 The first encoder settled in 1155 ps at ss_cold against the 1.2 ns budget. The NAND4 pull-ups (0.42 um) into the merge gate took 210 ps at tt, and the minority gate's two series PMOS devices were slow. The NAND4 PMOS devices were widened to 0.64 um, the NAND2 NMOS devices to 0.84 um and the minority gate's PMOS devices to 0.70 um, which gives 957 ps at ss_cold with each T pin under 6.7 fF.
+
+Core unpowered on its long instance line
+----------------------------------------
+The first convert run decided nothing, and the clock driver's outputs sat near 0.95 V. The core's instance line carries 260 nodes, and on a line that long ngspice replaced the node vdd with the corner's parameter of the same name, so the core's supply pin went to a new node called {vdd}. Short instance lines were not affected, so the array and slice benches ran. Every bench now names its supply node supply.
+
+Decisions depend on the simulator's time step
+---------------------------------------------
+Trim searches with a 200 ps largest time step gave non-monotonic decisions, with the same comparator reading 1 at -2 mV and 0 at -1 mV. The integration of a few millivolts over the evaluate phase needs short steps: a 20 ps step stays within 0.04 mV of a 10 ps run, 50 ps within 0.2 mV, and 100 ps was 2.4 mV off. Decisions that set a trim code or a fine level now run at 20 ps, the wide searches at 50 ps.

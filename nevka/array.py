@@ -12,12 +12,12 @@ COARSE_STEP = 50e-12
 def circuit(run):
     """Every comparator keeps its own 50 ohm input so that its transition level can be searched alone."""
     lines = bench.supplies(run) + bench.clock(run, run.period / 2) + bench.ladder()
-    lines += ["Xclock clk phs phsb phe ckr vdd 0 nevka_clkdrv", "Cwckr ckr 0 150f"]
+    lines += ["Xclock clk phs phsb phe ckr supply 0 nevka_clkdrv", "Cwckr ckr 0 150f"]
     lines += bench.logic_line("tm", "tm", 0)
     for position in POSITIONS:
         lines += [f"Vin{position} in{position}_source 0 dc {run.tap(position)}", f"Rin{position} in{position}_source in{position} {bench.INPUT_OHMS}"]
         trims = " ".join(f"trim{position}_{bit}" for bit in range(7))
-        lines.append(f"Xc{position} in{position} tap{position} phs phsb phe tm {trims} t{position} tb{position} vdd 0 nevka_comparator")
+        lines.append(f"Xc{position} in{position} tap{position} phs phsb phe tm {trims} t{position} tb{position} supply 0 nevka_comparator")
         lines.append(f"Cwt{position} t{position} 0 15f")
         for bit in range(7):
             lines += bench.logic_line(f"trim{position}_{bit}", f"trim{position}_{bit}", 0)

@@ -66,7 +66,8 @@ def deck(run, title, parents, body):
 
 
 def supplies(run):
-    return [f"Vvdd vdd 0 dc {run.vdd}",
+    # the supply node is never called vdd: on a long instance line ngspice reads vdd as the corner's parameter
+    return [f"Vvdd supply 0 dc {run.vdd}",
             f"Vrefp refp_source 0 dc {run.vrefp}", f"Rrefp refp_source vrefp {REFERENCE_OHMS}",
             f"Vrefn refn_source 0 dc {run.vrefn}", f"Rrefn refn_source vrefn {REFERENCE_OHMS}"]
 
