@@ -33,8 +33,8 @@ def trim():
     reach = measure.trim_range(lowest, middle, highest)
 
     with open(run.folder / "trim.csv", "w") as table:
-        table.write("position,tap_v,code,trimmed_v,level0_v,level63_v,level64_v,level127_v\n")
-        for row in zip(comparators.POSITIONS, taps, codes, trimmed, lowest, below, middle, highest):
+        table.write("position,tap_v,code,trimmed_v,level0_v,level63_v,level64_v,level64_fine_v,level127_v\n")
+        for row in zip(comparators.POSITIONS, taps, codes, trimmed, lowest, below, middle, middle_fine, highest):
             table.write(",".join(f"{value:.7g}" for value in row) + "\n")
 
     # levels fall on the bisection grid, so equal offsets are normal; a narrow spread is not
