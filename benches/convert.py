@@ -54,7 +54,7 @@ def held_differences(array, positions):
 
 def convert():
     run = bench.conditions()
-    bench.source("a schematic simulation")
+    bench.source("schematic simulation")
     first = run.vrefn - 1.25 * run.lsb
     clocks = int(np.ceil((run.vrefp - run.vrefn + 2.5 * run.lsb) / run.lsb * SAMPLES_PER_CODE)) + 1
     slope = run.lsb / SAMPLES_PER_CODE / run.period

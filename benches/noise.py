@@ -47,7 +47,7 @@ def window(run, session):
 
 def noise_bench():
     run = bench.conditions()
-    bench.source("an estimate from .noise on the schematic")
+    bench.source("estimate from .noise on the schematic")
     path = bench.deck(run, "noise comparator at the top tap", ["nevka_comparator"], circuit(run))
     session = bench.session(run, "noise")
     session.load(path)

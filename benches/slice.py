@@ -106,7 +106,7 @@ class Slice:
 
 def slice_bench():
     run = bench.conditions()
-    bench.source("a schematic simulation")
+    bench.source("schematic simulation")
     lsb = run.lsb
     ends = {"bottom": (0, run.vrefn, run.vrefn + 4 * lsb, range(4), 0),
             "middle": (2, run.vrefn + 8 * lsb, run.vrefn + 12 * lsb, range(4), None),
@@ -135,8 +135,9 @@ def slice_bench():
             continue
 
         # trim of the end tap
-        lowest = unit.level(measured, 0, middles[measured] - 0.125, 0.126, steps=9, fine=False)
-        highest = unit.level(measured, 127, middles[measured] + 0.125, 0.126, steps=9, fine=False)
+        # the windows reach past the code-64 level, so a trim that does not move is measured, not lost
+        lowest = unit.level(measured, 0, middles[measured] - 0.115, 0.135, steps=9, fine=False)
+        highest = unit.level(measured, 127, middles[measured] + 0.115, 0.135, steps=9, fine=False)
         if end == "top":
             below = unit.level(measured, 63, middles[measured] - 0.0035, 0.0045, steps=8)
             figures["step_mv"] = 1e3 * measure.trim_step([lowest], [below], [middles[measured]], [highest])[0]

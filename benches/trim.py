@@ -10,7 +10,7 @@ MISMATCH_FLOOR = 0.5e-3
 
 def trim():
     run = bench.conditions()
-    bench.source("a schematic simulation")
+    bench.source("schematic simulation")
     path = bench.deck(run, "trim array of 31 comparators", ["nevka_comparator"], comparators.circuit(run))
     session = bench.session(run, "trim")
     session.load(path)
@@ -25,8 +25,8 @@ def trim():
     # levels across the trim
     # the carry step needs the fine time step, the halves of the trim and the pre-trim spread do not
     middle = comparators.level_at(array, 64 * ones, taps - 0.064, taps + 0.064, 9, fine=False)
-    lowest = comparators.level_at(array, 0 * ones, middle - 0.2, middle + 0.001, 8, fine=False)
-    highest = comparators.level_at(array, 127 * ones, middle - 0.001, middle + 0.2, 8, fine=False)
+    lowest = comparators.level_at(array, 0 * ones, middle - 0.2, middle + 0.02, 8, fine=False)
+    highest = comparators.level_at(array, 127 * ones, middle - 0.02, middle + 0.2, 8, fine=False)
     middle_fine = comparators.level_at(array, 64 * ones, middle - 0.001, middle + 0.001, 6)
     below = comparators.level_at(array, 63 * ones, middle_fine - 0.006, middle_fine + 0.0005, 7)
     step = measure.trim_step(lowest, below, middle_fine, highest)

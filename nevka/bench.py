@@ -101,7 +101,7 @@ def session(run, name):
 
 def source(words):
     """Say where the figures come from: the cells are simulated from their SPICE netlists, no layout yet."""
-    print(f"figures from {words}", flush=True)
+    print(f"figures: {words}", flush=True)
 
 
 def figure(name, value, digits=4):

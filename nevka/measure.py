@@ -59,11 +59,9 @@ def trim_range(level_0, level_64, level_127):
 
 
 def _rising_trim(level_0, level_127):
+    """A trim that falls or stays put is a measured fault of the circuit, so it gives a negative or zero range."""
     level_0 = _array(level_0, "level_0")
-    level_127 = _array(level_127, "level_127", level_0.size)
-    if np.any(level_127 <= level_0):
-        raise MeasurementError("the transition level must rise with the trim code")
-    return level_0, level_127
+    return level_0, _array(level_127, "level_127", level_0.size)
 
 
 def offset_sigma(levels, taps):

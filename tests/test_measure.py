@@ -39,11 +39,16 @@ def test_step_takes_carry_when_larger_and_range_takes_smaller_half():
     assert measure.trim_range([-0.06, -0.05], [0.0, 0.0], [0.05, 0.06]) == pytest.approx([0.05, 0.05])
 
 
-def test_step_and_range_refuse_falling_trim():
+def test_falling_trim_gives_negative_range():
+    assert measure.trim_range([0.06], [0.0], [-0.06])[0] == pytest.approx(-0.06)
+    assert measure.trim_step([0.06], [0.001], [0.0], [-0.06])[0] == pytest.approx(-0.001)
+
+
+def test_step_and_range_refuse_unequal_lists():
     with pytest.raises(MeasurementError):
-        measure.trim_step([0.06], [0.001], [0.0], [-0.06])
+        measure.trim_step([0.06, 0.07], [0.001], [0.0], [-0.06])
     with pytest.raises(MeasurementError):
-        measure.trim_range([0.06], [0.0], [-0.06])
+        measure.trim_range([0.06], [0.0, 0.1], [-0.06])
 
 
 def test_offset_sigma_known_spread():
