@@ -41,7 +41,7 @@ def test_step_takes_carry_when_larger_and_range_takes_smaller_half():
 
 def test_falling_trim_gives_negative_range():
     assert measure.trim_range([0.06], [0.0], [-0.06])[0] == pytest.approx(-0.06)
-    assert measure.trim_step([0.06], [0.001], [0.0], [-0.06])[0] == pytest.approx(-0.001)
+    assert measure.trim_step([0.06], [0.001], [0.0], [-0.06])[0] == pytest.approx(-0.12 / 127)
 
 
 def test_step_and_range_refuse_unequal_lists():
