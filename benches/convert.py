@@ -61,6 +61,8 @@ def convert():
     path = bench.deck(run, "convert whole core", ["nevka_core"], circuit(run, slope))
     session = bench.session(run, "convert")
     session.load(path)
+    # klu takes the core's operating point in about a quarter of the time of the default solver
+    session.command("option klu")
     array = comparators.Array(run, session, tap_nodes=core_tap)
     taps = array.taps()
 
