@@ -1,7 +1,7 @@
 .subckt nevka_trimbank NODE B0 B1 B2 B3 B4 B5 B6 VDD VSS
 
 * unit i repeats one inverter and one capacitor device with m=2^i, so the weights are binary.
-* the copies share one mismatch draw, which scales the step but keeps the ratios.
+* the copies of a bit share one mismatch draw scaled by 1/sqrt(m), so a bit varies as a block, as its sum of units would.
 
 * unit 1
 XMN0 drive0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ holds the channel at VSS
