@@ -46,3 +46,15 @@ The first convert run decided nothing, and the clock driver's outputs sat near 0
 Decisions depend on the simulator's time step
 ---------------------------------------------
 Trim searches with a 200 ps largest time step gave non-monotonic decisions, with the same comparator reading 1 at -2 mV and 0 at -1 mV. The integration of a few millivolts over the evaluate phase needs short steps: a 20 ps step stays within 0.04 mV of a 10 ps run, 50 ps within 0.2 mV, and 100 ps was 2.4 mV off. Decisions that set a trim code or a fine level now run at 20 ps, the wide searches at 50 ps.
+
+Test mode and conversion disagree on the shared input bus
+---------------------------------------------------------
+After calibration the held input difference at tail turn-on, with VIN exactly on the tap, is 5 to 22 mV larger in conversion than in test mode at tt (positions 16 and 31), and up to 32 mV at ff_hot. The ramp still gives every code, but the trimmed levels sit below their taps by that much. The cause is not isolated yet. The likely one is the charge that the 31 sampling gates inject into the shared 50 ohm input bus as they open together, while the tap side sits on 9 pF. The trim bench gives every comparator its own input source, so it does not show this. The shift row stays open.
+
+Trim step too coarse across the middle carry
+--------------------------------------------
+The step from code 63 to 64 reaches 2.5 to 3.3 mV at some comparators with mismatch on, against a mean step of at most 1.7 mV. The 64-unit bit and the sum of the six lower bits do not match, so the carry adds their difference to one unit. The trim_step row stays open. Larger units, or a segmented upper bit, will narrow it.
+
+Power over the limit
+--------------------
+The whole core takes 7.14 mW at tt and 200 MS/s against 6 mW. About 3.3 mW is the clock driver with 2.2 pF of phase load, most of it the sampler's PMOS gates on PHSB, and the 31 amplifiers swing both outputs rail to rail every clock. The power row stays open.
