@@ -139,7 +139,7 @@ def slice_bench():
         lowest = unit.level(measured, 0, middles[measured] - 0.115, 0.135, steps=9, fine=False)
         highest = unit.level(measured, 127, middles[measured] + 0.115, 0.135, steps=9, fine=False)
         if end == "top":
-            below = unit.level(measured, 63, middles[measured] - 0.0035, 0.0045, steps=8)
+            below = unit.level(measured, 63, middles[measured] - 0.001, 0.005, steps=8)
             figures["step_mv"] = 1e3 * measure.trim_step([lowest], [below], [middles[measured]], [highest])[0]
         else:
             figures["range_mv"] = 1e3 * measure.trim_range([lowest], [middles[measured]], [highest])[0]

@@ -28,7 +28,8 @@ def trim():
     lowest = comparators.level_at(array, 0 * ones, middle - 0.2, middle + 0.02, 8, fine=False)
     highest = comparators.level_at(array, 127 * ones, middle - 0.02, middle + 0.2, 8, fine=False)
     middle_fine = comparators.level_at(array, 64 * ones, middle - 0.001, middle + 0.001, 6)
-    below = comparators.level_at(array, 63 * ones, middle_fine - 0.006, middle_fine + 0.0005, 7)
+    # a weak upper bit puts code 63 above code 64, so the window reaches past it
+    below = comparators.level_at(array, 63 * ones, middle_fine - 0.006, middle_fine + 0.004, 7)
     step = measure.trim_step(lowest, below, middle_fine, highest)
     reach = measure.trim_range(lowest, middle, highest)
 

@@ -58,3 +58,7 @@ The step from code 63 to 64 reaches 2.5 to 3.3 mV at some comparators with misma
 Power over the limit
 --------------------
 The whole core takes 7.14 mW at tt and 200 MS/s against 6 mW. About 3.3 mW is the clock driver with 2.2 pF of phase load, most of it the sampler's PMOS gates on PHSB, and the 31 amplifiers swing both outputs rail to rail every clock. The power row stays open.
+
+Code 63 above code 64
+---------------------
+In one ss_cold sample the search for the code-63 level of comparator 27 ended at the top of its window, because that level sits above the code-64 level: the 64-unit bit is weaker than the six lower bits together, and the trim is not monotonic across its middle carry. The search window now reaches 4 mV above the code-64 level, so such a carry is measured instead of stopping the bench.
