@@ -25,9 +25,9 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | trim step, top tap | at most 2.5 mV | 1.65 mV | 1.44 mV | 1.90 mV | slice |
 | trim range, bottom tap | at least 30 mV | 38.3 mV | 33.5 mV | 50.4 mV | slice |
 | aperture spread, 11 taps (project row) | at most 60 ps | 76.6 ps (open) | 158.6 ps (open) | 29.7 ps | slice |
-| largest trim step, 31 taps | at most 2.5 mV | 2.78 mV (open) | 3.33 mV (open) | 2.67 mV (open) | trim |
+| largest trim step, 31 taps | at most 2.5 mV | 2.76 mV (open) | 3.31 mV (open) | 2.68 mV (open) | trim |
 | smallest trim range, 31 taps | at least 30 mV | 38.0 mV | 32.9 mV | 50.9 mV | trim |
-| offset sigma before trim | reported | 5.8 to 8.0 mV | 6.8 to 6.9 mV | 6.5 to 8.0 mV | trim |
+| offset sigma before trim | reported | 5.8 to 8.0 mV | 6.8 to 8.4 mV | 6.5 to 8.0 mV | trim |
 | residual offset sigma | at most 2 mV | 0.71 mV | 0.66 mV | 0.78 mV | trim |
 | DNL from trimmed levels | within 0.5 LSB | 0.07 LSB | 0.05 LSB | 0.10 LSB | trim |
 | input-referred noise, top tap (estimate) | at most 1 mV | 0.44 mV | 0.39 mV | 0.53 mV | noise |
@@ -36,9 +36,9 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | power at 200 MS/s | at most 6 mW at tt | 7.14 mW (open) | 6.10 mW | 8.83 mW | convert |
 | test-mode to conversion shift (project row) | at most 1 mV | 22.3 mV (open) | 16.6 mV (open) | 31.6 mV (open) | convert |
 
-Each figure is from `signoff run signoff/nevka.toml` (the run that `make test` makes), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner, fixed seeds); the ss_cold figures are of samples 1 and 2, from the run before the search window for code 63 was widened. Slice figures come from the run before that window was widened too. Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic, its flow and the slice layout, none of which is built yet.
+Each figure is from `signoff run signoff/nevka.toml` (the run that `make test` makes), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner, fixed seeds). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic, its flow and the slice layout, none of which is built yet.
 
-One clock of `nevka_core` costs about 9.5 s of CPU at the convert bench's 50 ps time step (convert bench, tt and ff_hot). The trim bench takes 15 to 19 CPU minutes a sample (55 decisions of the 31-comparator array), the convert bench about 16 minutes a corner, the slice bench about 5 minutes a corner and the noise bench under 10 seconds.
+One clock of `nevka_core` costs 9.6 to 11.8 s of CPU at the convert bench's 50 ps time step, measured in the sign-off run with eight jobs on eight cores. In that run the trim bench took 20 to 25 CPU minutes a sample (55 decisions of the 31-comparator array), the convert bench 17 to 23 minutes a corner, the slice bench 6 to 8 minutes a corner and the noise bench under 5 seconds. The whole sign-off run takes about 70 minutes on eight cores.
 
 ## Use
 
