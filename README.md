@@ -38,7 +38,7 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 
 Each figure is from `signoff run signoff/nevka.toml` (the run that `make test` makes), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner, fixed seeds). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic, its flow and the slice layout, none of which is built yet.
 
-One clock of `nevka_core` costs 9.6 to 11.8 s of CPU at the convert bench's 50 ps time step, measured in the sign-off run with eight jobs on eight cores. In that run the trim bench took 20 to 25 CPU minutes a sample (55 decisions of the 31-comparator array), the convert bench 17 to 23 minutes a corner, the slice bench 6 to 8 minutes a corner and the noise bench under 5 seconds. The whole sign-off run takes about 70 minutes on eight cores.
+One clock of `nevka_core` costs 9.6 to 11.8 s of CPU at the convert bench's 50 ps time step, measured in the sign-off run with eight jobs on eight cores. In that run the trim bench took 20 to 25 CPU minutes a sample (55 decisions of the 31-comparator array), the convert bench 17 to 23 minutes a corner, the slice bench 6 to 8 minutes a corner and the noise bench under 5 seconds. The whole sign-off run took 60 minutes on eight cores (3,623 s, SIGNOFF OPEN).
 
 ## Use
 
