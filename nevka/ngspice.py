@@ -1,7 +1,6 @@
 """A shared-library ngspice session that keeps one circuit loaded across many short analyses."""
 
 import ctypes
-import os
 import re
 from pathlib import Path
 
@@ -85,11 +84,3 @@ class Session:
 
     def close(self):
         self.log.close()
-
-
-def read_header_and_netlist():
-    """The corner's header and the cells under test, as signoff hands them to a command bench."""
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        raise SimulationError(f"not run under signoff: {', '.join(missing)} unset")
-    return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text()
