@@ -1,3 +1,4 @@
+import resource
 import time
 
 import numpy as np
@@ -5,26 +6,32 @@ import numpy as np
 from nevka import array as comparators
 from nevka import bench, measure
 
-SHIFT_POSITIONS = (1, 16, 31)
-SAMPLES_PER_CODE = 2
-POWER_PERIODS = 20
+SLOPE = 0.2e9  # V/s: a -1 dBFS tone at 97.5 MHz crosses mid-scale at 0.218 V/ns
+# the slope starts just after the move that sets it, because mid-range tracking at ss_cold takes several
+# hundred ps to reach its steady lag, and ends shortly after the clock pin's rising edge
+SLOPE_TAIL = 0.3e-9
+STEADY_CLOCKS = 2
+
+
+def place(position):
+    """Slice and place within it of a comparator position."""
+    return divmod(position - 1, 4)
 
 
 def core_tap(position):
-    slice_index, place = divmod(position - 1, 4)
-    return f"xcore.xslice{slice_index}.tap{place + 1}" if place < 3 else f"xcore.tap{4 * slice_index + 4}"
+    slice_index, spot = place(position)
+    return f"xcore.xslice{slice_index}.tap{spot + 1}" if spot < 3 else f"xcore.tap{4 * slice_index + 4}"
 
 
-def held_input(position):
-    slice_index, place = divmod(position - 1, 4)
-    return f"xcore.xslice{slice_index}.xc{place}"
+def comparator(position):
+    slice_index, spot = place(position)
+    return f"xcore.xslice{slice_index}.xc{spot}"
 
 
-def circuit(run, slope):
+def circuit(run, first, lead):
+    """The core, its input a staircase with real edges and, where asked, a slope through one sampling edge."""
     lines = bench.supplies(run) + bench.clock(run, run.period / 2)
-    lines += [f"Vhold hold 0 dc {run.tap(16)}", "Venable enable 0 dc 0",
-              f"Bin in_source 0 v = v(hold) + v(enable) * {slope:.6g} * time",
-              f"Rin in_source vin {bench.INPUT_OHMS}"]
+    lines += bench.input_source(first, lead, SLOPE_TAIL)
     lines += bench.logic_line("tm", "tm", 0)
     trims, outputs = [], " ".join(f"t{position}" for position in comparators.POSITIONS)
     for position in comparators.POSITIONS:
@@ -35,79 +42,96 @@ def circuit(run, slope):
     return lines
 
 
-def held_differences(array, positions):
-    """Differential input held by each comparator at the first sample, just before its tail turns on."""
-    run, session = array.run, array.session
-    nodes = [held_input(position) for position in positions]
-    places = sorted({(position - 1) // 4 for position in positions})
-    session.command("save " + " ".join(f"v({node}.inp) v({node}.inn)" for node in nodes) + " " + " ".join(f"v(xcore.phe{place})" for place in places))
-    session.tran(comparators.FINE_STEP, 1.25 * run.period)
+def held_differences(run, session, clocks, edge, positions):
+    """Differential input held by each comparator just before its tail turns on at one sampling edge."""
     points = session.vector("time")
     held = []
-    for position, node in zip(positions, nodes):
-        phase = session.vector(f"v(xcore.phe{(position - 1) // 4})")
-        evaluate = measure.crossing(points, phase, run.vdd / 2, 0.5 * run.period, rising=True) - 10e-12
+    for position in positions:
+        phase = session.vector(f"v(xcore.phe{place(position)[0]})")
+        evaluate = measure.crossing(points, phase, run.vdd / 2, clocks.edge_time(edge), rising=True) - 10e-12
+        node = comparator(position)
         held.append(session.value_at(f"v({node}.inp)", evaluate) - session.value_at(f"v({node}.inn)", evaluate))
-    session.command("save " + " ".join(array.saved))
     return np.array(held)
 
 
 def convert():
     run = bench.conditions()
-    bench.source("schematic simulation")
-    first = run.vrefn - 1.25 * run.lsb
-    clocks = int(np.ceil((run.vrefp - run.vrefn + 2.5 * run.lsb) / run.lsb * SAMPLES_PER_CODE)) + 1
-    slope = run.lsb / SAMPLES_PER_CODE / run.period
-    path = bench.deck(run, "convert whole core", ["nevka_core"], circuit(run, slope))
-    session = bench.session(run, "convert")
-    session.load(path)
-    # klu takes the core's operating point in about a quarter of the time of the default solver
-    session.command("option klu")
-    array = comparators.Array(run, session, tap_nodes=core_tap)
-    taps = array.taps()
-
-    # calibration in test mode
-    codes = comparators.calibrate(array)
-
-    # shift between test mode and conversion
+    bench.source("schematic simulation, decisions at consecutive clocks")
+    positions = comparators.POSITIONS
+    mid_code = [run.vrefn + (code + 0.5) * run.lsb for code in range(32)]
+    # the code-0 level first, then for each tap: on the tap, on a slope through it, and mid-code above it
+    staircase = [("mid", 0)] + [(kind, position) for position in positions for kind in ("tap", "slope", "mid")]
+    planned = comparators.WARM_CLOCKS + 7 + STEADY_CLOCKS + comparators.MODE_CLOCKS + 1 + len(staircase) + 2
+    lead = (1 - bench.READ) * run.period - 0.1e-9
+    path = bench.deck(run, "convert whole core", ["nevka_core"], circuit(run, run.tap(16), lead))
+    session = bench.transient_session(run, "convert", path)
+    saved = [f"v({comparator(position)}.{side})" for position in positions for side in ("inp", "inn")]
+    saved += [f"v(xcore.phe{index})" for index in range(8)] + [f"v(d{bit})" for bit in range(5)]
+    saved += ["v(supply)", "i(vvdd)", "v(refp_source)", "i(vrefp)", "v(refn_source)", "i(vrefn)"]
+    array = comparators.Array(run, session, planned, tap_nodes=core_tap, saved=saved)
     array.set_test_mode(True)
-    in_test = held_differences(array, SHIFT_POSITIONS)
-    array.set_test_mode(False)
-    shifts = []
-    for index, position in enumerate(SHIFT_POSITIONS):
-        session.command(f"alter vhold dc={taps[position - 1]:.9g}")
-        shifts.append(held_differences(array, [position])[0] - in_test[index])
-
-    # rising ramp, its first counted sample at the second edge
-    session.command(f"alter vhold dc={first - 1.5 * run.period * slope:.9g}")
-    session.command("alter venable dc=1")
-    session.command("save " + " ".join(f"v(d{bit})" for bit in range(5)) + " v(supply) i(vvdd) v(refp_source) i(vrefp) v(refn_source) i(vrefn)")
-    stop = (clocks + 2.5) * run.period
+    taps = array.taps()
     started = time.process_time()
-    session.tran(comparators.COARSE_STEP, stop)
-    ramp_seconds = time.process_time() - started
+    source = bench.Input(session, run.tap(16), lead, SLOPE_TAIL)
+    array.set_codes(np.full(positions.size, 64))
+    array.clocks.skip(comparators.WARM_CLOCKS)
+
+    # calibration in test mode, then the held inputs it leaves
+    codes = comparators.calibrate(array)
+    array.clocks.skip(STEADY_CLOCKS)
+    in_test = held_differences(run, session, array.clocks, array.clocks.edge, positions)
+
+    # staircase in conversion
+    array.set_test_mode(False)
+    moment = array.clocks.next()
+    edges = []
+    for kind, position in staircase:
+        if kind == "mid":
+            source.move(moment, mid_code[position])
+        else:
+            source.move(moment, taps[position - 1], SLOPE if kind == "slope" else 0.0, array.clocks.edge_time(array.clocks.edge + 1))
+        moment = array.clocks.next()
+        edges.append(array.clocks.edge)
+    source.move(moment, mid_code[-1])
+    array.clocks.next()
+    seconds = time.process_time() - started
+
+    # held inputs on the taps and on the slopes
+    on_tap = {position: edge for (kind, position), edge in zip(staircase, edges) if kind == "tap"}
+    on_slope = {position: edge for (kind, position), edge in zip(staircase, edges) if kind == "slope"}
+    flat = np.array([held_differences(run, session, array.clocks, on_tap[position], [position])[0] for position in positions])
+    sloped = np.array([held_differences(run, session, array.clocks, on_slope[position], [position])[0] for position in positions])
+    shifts = flat - in_test
+    delays = (sloped - flat) / SLOPE
+
+    # codes of the flat samples, each registered at the next edge
+    counted = [edge for (kind, _), edge in zip(staircase, edges) if kind != "slope"]
     time_points = session.vector("time")
-    # the sample of edge n is registered at edge n+1 and read 0.6 periods later
-    reads = (np.arange(clocks) + 2.5 + 0.6) * run.period
-    reads = reads[reads < stop]
+    reads = [array.clocks.read_time(edge + 1) for edge in counted]
     bits = [np.interp(reads, time_points, session.vector(f"v(d{bit})")) for bit in range(5)]
     output = measure.code_from_bits(bits, run.vdd / 2)
+    first, last = array.clocks.edge_time(edges[0]), array.clocks.edge_time(edges[-1])
     power = measure.average_power(time_points, [(session.vector("v(supply)"), -session.vector("i(vvdd)")),
-                                         (session.vector("v(refp_source)"), -session.vector("i(vrefp)")),
-                                         (session.vector("v(refn_source)"), -session.vector("i(vrefn)"))],
-                                  2.5 * run.period, POWER_PERIODS, run.period)
+                                                (session.vector("v(refp_source)"), -session.vector("i(vrefp)")),
+                                                (session.vector("v(refn_source)"), -session.vector("i(vrefn)"))],
+                                  first, int(round((last - first) / run.period)), run.period)
 
     bench.figure("missing_codes", len(measure.missing_codes(output, 5)))
     bench.figure("reversals", measure.reversals(output, 5))
     bench.figure("power_mw", 1e3 * power)
-    bench.figure("shift_mv", 1e3 * max(abs(shift) for shift in shifts))
+    bench.figure("shift_mv", 1e3 * np.max(np.abs(shifts)))
+    bench.figure("aperture_spread_ps", 1e12 * (delays.max() - delays.min()))
     with open(run.folder / "convert.csv", "w") as table:
-        table.write("sample,code\n")
-        table.writelines(f"{index},{code}\n" for index, code in enumerate(output))
+        table.write("position,tap_v,code,shift_mv,aperture_delay_ps\n")
+        for row in zip(positions, taps, codes, 1e3 * shifts, 1e12 * delays):
+            table.write(",".join(f"{value:.6g}" for value in row) + "\n")
     print("codes: " + " ".join(map(str, output)), flush=True)
     print("calibrated trim codes: " + " ".join(map(str, codes)), flush=True)
-    print(f"cpu: {ramp_seconds / (stop / run.period):.1f} s a clock of nevka_core, {time.process_time():.0f} s in all", flush=True)
-    print("shift at positions " + ", ".join(f"{position}: {1e3 * shift:+.3f} mV" for position, shift in zip(SHIFT_POSITIONS, shifts)), flush=True)
+    print("shift between test mode and conversion: " + " ".join(f"{position}: {1e3 * shift:+.3f} mV" for position, shift in zip(positions, shifts)), flush=True)
+    print("aperture delay after the clock pin's edge: " + " ".join(f"{position}: {1e12 * delay:.1f} ps" for position, delay in zip(positions, delays)), flush=True)
+    clocks = array.clocks.edge + 1
+    print(f"cpu: {seconds / clocks:.2f} s a clock of nevka_core, {clocks} clocks, {time.process_time():.0f} s in all, "
+          f"peak memory {resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024:.0f} MB", flush=True)
 
 
 bench.main(convert)

@@ -1,3 +1,4 @@
+import resource
 import time
 
 import numpy as np
@@ -6,36 +7,56 @@ from nevka import array as comparators
 from nevka import bench, measure
 
 MISMATCH_FLOOR = 0.5e-3
+NOMINAL_FCLK = 200e6
+# largest step a code, for the windows of the end codes; a wider trim is found by widening
+STEEPEST = 3e-3
+# calibration, trimmed levels, levels at 127, 0, 64 and 63, and the clocks before the first decision
+CLOCKS = {"calibration": 7, "trimmed": 7, "level127": 8, "level0": 8, "level64": 7, "level63": 7}
 
 
 def trim():
     run = bench.conditions()
-    bench.source("schematic simulation")
+    bench.source("schematic simulation, decisions at consecutive clocks")
     path = bench.deck(run, "trim array of 31 comparators", ["nevka_comparator"], comparators.circuit(run))
-    session = bench.session(run, "trim")
-    session.load(path)
-    array = comparators.Array(run, session)
+    session = bench.transient_session(run, "trim", path)
+    # the 250 MS/s runs judge DNL alone, so they stop after the trimmed levels
+    linearity_only = run.fclk != NOMINAL_FCLK
+    planned = comparators.WARM_CLOCKS + comparators.MODE_CLOCKS + sum(CLOCKS.values()) * 2
+    array = comparators.Array(run, session, planned)
+    # test mode from the operating point on, so the only change of mode is the one after calibration
+    array.set_test_mode(True)
     taps = array.taps()
     ones = np.ones(comparators.POSITIONS.size, dtype=int)
+    started = time.process_time()
+    array.set_codes(64 * ones)
+    array.set_inputs(taps)
+    array.clocks.skip(comparators.WARM_CLOCKS)
 
     # calibration, then the levels it leaves
     codes = comparators.calibrate(array)
-    trimmed = comparators.level_at(array, codes, taps - 0.024, taps + 0.024, 10)
+    trimmed = comparators.level_at(array, codes, taps - 0.004, taps + 0.004, CLOCKS["trimmed"])
+    print(f"calibrated trim codes: {' '.join(map(str, codes))}", flush=True)
+    bench.figure("residual_sigma_mv", 1e3 * measure.offset_sigma(trimmed, taps))
+    bench.figure("dnl_lsb", measure.dnl(trimmed))
+    if linearity_only:
+        report(run, array, started)
+        return
 
     # levels across the trim
-    # the carry step needs the fine time step, the halves of the trim and the pre-trim spread do not
-    middle = comparators.level_at(array, 64 * ones, taps - 0.064, taps + 0.064, 9, fine=False)
-    lowest = comparators.level_at(array, 0 * ones, middle - 0.2, middle + 0.02, 8, fine=False)
-    highest = comparators.level_at(array, 127 * ones, middle - 0.02, middle + 0.2, 8, fine=False)
-    middle_fine = comparators.level_at(array, 64 * ones, middle - 0.001, middle + 0.001, 6)
-    # a weak upper bit puts code 63 above code 64, so the window reaches past it
-    below = comparators.level_at(array, 63 * ones, middle_fine - 0.006, middle_fine + 0.004, 7)
-    step = measure.trim_step(lowest, below, middle_fine, highest)
+    # the end codes bound the trim from the calibrated level, the middle codes are predicted from them
+    highest = comparators.level_at(array, 127 * ones, trimmed - 0.001, trimmed + 0.001 + (127 - codes) * STEEPEST, CLOCKS["level127"])
+    lowest = comparators.level_at(array, 0 * ones, trimmed - 0.001 - codes * STEEPEST, trimmed + 0.001, CLOCKS["level0"])
+    guess = np.where(codes >= 64, lowest + (trimmed - lowest) * 64 / np.maximum(codes, 1),
+                     trimmed + (highest - trimmed) * (64 - codes) / np.maximum(127 - codes, 1))
+    middle = comparators.level_at(array, 64 * ones, guess - 0.004, guess + 0.004, CLOCKS["level64"])
+    mean_step = (highest - lowest) / 127
+    below = comparators.level_at(array, 63 * ones, middle - mean_step - 0.004, middle - mean_step + 0.004, CLOCKS["level63"])
+    step = measure.trim_step(lowest, below, middle, highest)
     reach = measure.trim_range(lowest, middle, highest)
 
     with open(run.folder / "trim.csv", "w") as table:
-        table.write("position,tap_v,code,trimmed_v,level0_v,level63_v,level64_v,level64_fine_v,level127_v\n")
-        for row in zip(comparators.POSITIONS, taps, codes, trimmed, lowest, below, middle, middle_fine, highest):
+        table.write("position,tap_v,code,trimmed_v,level0_v,level63_v,level64_v,level127_v\n")
+        for row in zip(comparators.POSITIONS, taps, codes, trimmed, lowest, below, middle, highest):
             table.write(",".join(f"{value:.7g}" for value in row) + "\n")
 
     # levels fall on the bisection grid, so equal offsets are normal; a narrow spread is not
@@ -45,9 +66,14 @@ def trim():
     bench.figure("step_mv", 1e3 * step.max())
     bench.figure("range_mv", 1e3 * reach.min())
     bench.figure("pretrim_sigma_mv", 1e3 * measure.offset_sigma(middle, taps))
-    bench.figure("residual_sigma_mv", 1e3 * measure.offset_sigma(trimmed, taps))
-    bench.figure("dnl_lsb", measure.dnl(trimmed))
-    print(f"cpu: {time.process_time():.0f} s for {array.decisions} runs of 1.25 clocks", flush=True)
+    report(run, array, started)
+
+
+def report(run, array, started):
+    seconds = time.process_time() - started
+    clocks = array.clocks.edge + 1
+    print(f"cpu: {seconds / clocks:.2f} s a clock of the array, {clocks} clocks ({array.decisions} decisions), "
+          f"{time.process_time():.0f} s in all, peak memory {resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024:.0f} MB", flush=True)
 
 
 bench.main(trim)

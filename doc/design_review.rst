@@ -125,3 +125,48 @@ The changed plan was reviewed with the cells of the first cut. The reviewer ran 
      - minor
      - The searches run with a 200 ps largest time step and read the first sample. Measured costs are in the README.
      - CI wall time printed by .ci/run.
+
+Review of the front-end repair plan
+-----------------------------------
+
+The plan to repair the front end, the trim carry and the benches' cost was reviewed with the measured figures of the first cut. The reviewer worked the cases by hand and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - A transmission gate stops tracking when its phase edge crosses VIN minus a threshold, so on 95 ps edges its sampling instant moves by 45 to 60 ps over the range with no resistance at all, and removing the series mux still leaves 85 to 110 ps at ss_cold.
+     - serious
+     - Sharper phase edges at the samplers (a final buffer in each slice) as well as less resistance. Not built yet.
+     - convert bench: aperture delay at all 31 positions on the core's phase lines (project row aperture_spread, listed in signoff/pending until met).
+   * - DR-18
+     - Dummy switches on the complementary phase release their charge 34 to 100 ps after the main gate, against a bus time constant of 30 to 60 ps, so they cancel at a few positions only.
+     - serious
+     - Cut the charge released toward the bus at its source, and show the shift at positions 1, 8, 16, 24 and 31 before relying on cancellation. Not built yet.
+     - convert bench: shift at all 31 positions (project row tm_shift, listed in signoff/pending until met).
+   * - DR-19
+     - A bootstrapped gate on the tap side draws 9 to 20 fC a clock from each tap and bows the 115 ohm ladder by 27 to 66 mV; a plate switched between VIN and the tap bows it by up to 64 mV.
+     - serious
+     - Neither is used with the present ladder.
+     - convert bench: shift measured in steady conversion, where a bowed ladder shows.
+   * - DR-20
+     - The carry error of a binary bank falls only as the square root of the unit area while the step grows with it, so larger units cannot close the middle carry within the power row.
+     - serious
+     - Unary upper bits. Not built yet.
+     - trim bench, trim_step at every corner and sample (listed in signoff/pending until met).
+   * - DR-21
+     - At 10 s a clock of the core and about 25 s a clock of the array at a 20 ps step, the benches as planned add up to about 375 core-minutes against 140.
+     - serious
+     - Decisions at consecutive clocks of one transient halted between clocks (no operating point a decision), one decision a bisection step, windows predicted from levels already found and widened only where a level is not bracketed, KLU with reltol 2e-4 and a 1 ns largest step, chosen against a 5 ps run on the same inputs, and the 250 MS/s trim runs stopping after the levels that DNL needs.
+     - timestep bench (project row timestep_error); .ci/run prints each bench's CPU time and the run's peak memory.
+   * - DR-22
+     - A ramp at two samples a code moves 2.5 mV/ns, so 115 to 274 ps of aperture delay puts VIN 0.3 to 0.7 mV off the tap, a large part of the 1 mV shift row.
+     - moderate
+     - The convert bench drives a staircase that holds VIN on each tap through its tracking phase, with a mid-code step between taps for the code checks.
+     - convert bench, tm_shift.

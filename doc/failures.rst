@@ -62,3 +62,23 @@ The whole core takes 7.14 mW at tt and 200 MS/s against 6 mW. About 3.3 mW is th
 Code 63 above code 64
 ---------------------
 In one ss_cold sample the search for the code-63 level of comparator 27 ended at the top of its window, because that level sits above the code-64 level: the 64-unit bit is weaker than the six lower bits together, and the trim is not monotonic across its middle carry. The search window now reaches 4 mV above the code-64 level, so such a carry is measured instead of stopping the bench.
+
+Calibration decided before test mode had settled
+------------------------------------------------
+With decisions at consecutive clocks, a trim run at 250 MS/s gave a residual sigma of 2.2 mV and left many codes at exactly 64. TM reaches the 31 samplers through a flip-flop's 2 kohm and about 2 pF of mux gates, so it settles with a time constant near 4 ns, and the first decisions after a change of mode were taken with the mux half switched. The runs that started every decision from an operating point never showed it. The benches now start in test mode from the operating point and wait four clocks after the change to conversion.
+
+Long save commands cut by ngspice
+---------------------------------
+The convert bench saved about 80 nodes in one command. ngspice cut the line, passed its tail to the shell ('sh: 1: not found' in the bench's output), and the phase nodes at its end were never saved. Nodes are now saved sixteen at a time.
+
+Halted transients stop again at once
+------------------------------------
+A transient halted by a 'stop when time > t' condition halted again immediately on resume, because ngspice keeps every condition and the old one still holds. Each halt now deletes the conditions that fired before setting the next one. Options such as reltol changed while halted have no effect on the resumed run, so the accuracy settings are fixed for the whole transient.
+
+Decisions that a loose trtol got wrong
+--------------------------------------
+The first transient settings (KLU, reltol 2e-4, trtol 15, 1 ns largest step) were chosen from code-64 levels that matched a 5 ps run within 0.07 mV at three positions. Replaying the 5 ps run's inputs clock by clock at ff_hot then showed 6 of 39 decisions reversed, one at 1.05 mV from the level. Comparing levels had hidden it, because once one decision differs the two searches follow different inputs, and the comparators remember earlier inputs. With the default trtol of 7 and reltol 2e-4 no decision differs at ff_hot, at the same cost a clock. The timestep bench now replays the reference's inputs.
+
+Transition levels depend on the inputs before them
+--------------------------------------------------
+At ff_hot, with mismatch off and code 64, two searches of the level of position 1 at a 5 ps step, one over a 60 mV window in 14 steps and one over 80 mV in 13 steps, ended 1.9 mV apart (-1.27 and -3.15 mV from the tap), each consistent with its own decisions. The level depends on the comparator's recent inputs, most likely through the tap's slow recovery from the sampler's decision-dependent kick (about 9 ns through the ladder and the tap decoupling) and through tracking that has not settled at the end of the tracking phase. Decisions at consecutive clocks now show it, where runs from an operating point did not. It stays open with the front end.

@@ -1,20 +1,21 @@
-"""The 31 comparators on one ladder, each with its own input source, decided a code at a time."""
+"""The 31 comparators on one ladder, each with its own input source, deciding at consecutive clocks."""
 
 import numpy as np
 
 from nevka import bench, measure
 
 POSITIONS = np.arange(1, 32)
-FINE_STEP = 20e-12
-COARSE_STEP = 50e-12
+WARM_CLOCKS = 2
+# TM reaches every sampler through a flip-flop's 2 kohm, so a change of mode waits this many clocks
+MODE_CLOCKS = 4
 
 
-def circuit(run):
+def circuit(run, positions=POSITIONS):
     """Every comparator keeps its own 50 ohm input so that its transition level can be searched alone."""
     lines = bench.supplies(run) + bench.clock(run, run.period / 2) + bench.ladder()
     lines += ["Xclock clk phs phsb phe ckr supply 0 nevka_clkdrv", "Cwckr ckr 0 150f"]
     lines += bench.logic_line("tm", "tm", 0)
-    for position in POSITIONS:
+    for position in positions:
         lines += [f"Vin{position} in{position}_source 0 dc {run.tap(position)}", f"Rin{position} in{position}_source in{position} {bench.INPUT_OHMS}"]
         trims = " ".join(f"trim{position}_{bit}" for bit in range(7))
         lines.append(f"Xc{position} in{position} tap{position} phs phsb phe tm {trims} t{position} tb{position} supply 0 nevka_comparator")
@@ -25,81 +26,82 @@ def circuit(run):
 
 
 class Array:
-    """Decisions of the array, each the first sample of a run started from the operating point."""
+    """Decisions of the array at consecutive clocks of one transient, so each follows the one before it."""
 
-    def __init__(self, run, session, outputs="t{}", tap_nodes="tap{}".format):
-        self.run, self.session, self.tap_nodes = run, session, tap_nodes
-        self.codes = np.full(POSITIONS.size, -1)
-        self.inputs = np.full(POSITIONS.size, np.nan)
+    def __init__(self, run, session, most_clocks, positions=POSITIONS, outputs="t{}", tap_nodes="tap{}".format, saved=(),
+                 max_step=bench.MAX_STEP):
+        self.run, self.session, self.positions = run, session, np.asarray(positions)
+        self.codes = np.full(self.positions.size, -1)
+        self.inputs = np.full(self.positions.size, np.nan)
         self.test_mode = None
         self.decisions = 0
-        self.saved = [f"v({outputs.format(position)})" for position in POSITIONS]
-        session.command("save " + " ".join(self.saved))
+        self.outputs = [f"v({outputs.format(position)})" for position in self.positions]
+        self.tap_names = [f"v({tap_nodes(position)})" for position in self.positions]
+        # ngspice cuts long command lines, so the nodes are saved a few at a time
+        names = self.outputs + self.tap_names + list(saved)
+        for first in range(0, len(names), 16):
+            session.command("save " + " ".join(names[first:first + 16]))
+        self.clocks = bench.Clocks(run, session, most_clocks, max_step)
 
     def taps(self):
-        names = [f"v({self.tap_nodes(position)})" for position in POSITIONS]
-        self.session.command("delete all")
-        self.session.command("save " + " ".join(names))
+        """Tap voltages at the operating point, taken before the first clock."""
+        if self.clocks.transient.started:
+            raise measure.MeasurementError("the taps are read before the transient starts")
         self.session.command("op")
-        taps = np.array([self.session.vector(name)[0] for name in names])
-        self.session.command("delete all")
-        self.session.command("save " + " ".join(self.saved))
-        return taps
+        return np.array([self.session.vector(name)[0] for name in self.tap_names])
 
     def set_codes(self, codes):
         codes = np.asarray(codes, dtype=int)
-        if codes.shape != POSITIONS.shape or codes.min() < 0 or codes.max() > 127:
+        if codes.shape != self.positions.shape or codes.min() < 0 or codes.max() > 127:
             raise measure.MeasurementError("a trim code a comparator, 0 to 127")
         for index in np.flatnonzero(codes != self.codes):
             for bit in range(7):
-                level = self.run.vdd if codes[index] >> bit & 1 else 0
-                self.session.command(f"alter vtrim{POSITIONS[index]}_{bit} dc={level}")
+                if self.codes[index] < 0 or (codes[index] ^ self.codes[index]) >> bit & 1:
+                    level = self.run.vdd if codes[index] >> bit & 1 else 0
+                    self.session.command(f"alter vtrim{self.positions[index]}_{bit} dc={level}")
         self.codes = codes.copy()
 
     def set_test_mode(self, on):
         if on != self.test_mode:
             self.session.command(f"alter vtm dc={self.run.vdd if on else 0}")
             self.test_mode = on
+            if self.clocks.edge >= 0:
+                self.clocks.skip(MODE_CLOCKS)
 
     def set_inputs(self, levels):
+        levels = np.asarray(levels, dtype=float)
         for index in np.flatnonzero(levels != self.inputs):
-            self.session.command(f"alter vin{POSITIONS[index]} dc={levels[index]:.9g}")
-        self.inputs = np.array(levels, dtype=float)
+            self.session.command(f"alter vin{self.positions[index]} dc={levels[index]:.9g}")
+        self.inputs = levels.copy()
 
-    def decide(self, fine=True):
-        """True where the comparator read 1.
-
-        The largest time step sets how well a small overdrive is resolved: 20 ps stays within about 0.04 mV
-        of a 10 ps run, 50 ps within about 0.2 mV, and 100 ps can flip a decision several mV from the level.
-        """
-        read = 1.25 * self.run.period
-        self.session.tran(FINE_STEP if fine else COARSE_STEP, read)
+    def decide(self):
+        """True where the comparator read 1 at the next sampling edge."""
+        moment = self.clocks.next()
         self.decisions += 1
-        return np.array([self.session.value_at(name, read) for name in self.saved]) > self.run.vdd / 2
+        return np.array([self.session.value_at(name, moment) for name in self.outputs]) > self.run.vdd / 2
 
-    def decide_inputs(self, levels, fine=True):
+    def decide_inputs(self, levels):
         self.set_inputs(levels)
-        return self.decide(fine)
+        return self.decide()
 
 
 def calibrate(array):
     """The controller's search: seven steps from the MSB with both inputs on the tap, a bit kept on a 1.
 
     The controller takes the majority of eight decisions a step. The transient has no noise, so one
-    decision stands for them. Each run starts from the operating point with the new code already on the
-    trim lines, so the two decisions that follow a code change are not there to discard.
+    decision stands for them. Each code is set in the tracking phase before its sampling edge, about
+    2 ns ahead, so the two decisions that the controller discards after a code change are not simulated.
     """
     array.set_test_mode(True)
-    codes = np.zeros(POSITIONS.size, dtype=int)
+    codes = np.zeros(array.positions.size, dtype=int)
     for bit in range(6, -1, -1):
         trial = codes | 1 << bit
         array.set_codes(trial)
         codes = np.where(array.decide(), trial, codes)
-    array.set_test_mode(False)
     return codes
 
 
-def level_at(array, codes, low, high, steps, fine=True):
+def level_at(array, codes, low, high, steps):
     array.set_test_mode(False)
     array.set_codes(codes)
-    return measure.bisect(lambda levels: array.decide_inputs(levels, fine), low, high, steps)
+    return measure.search(array.decide_inputs, low, high, steps)

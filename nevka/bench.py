@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from nevka.ngspice import Session, SimulationError
+from nevka.ngspice import Session, SimulationError, Transient
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = {"nevka_comparator": [], "nevka_slice": ["nevka_comparator"], "nevka_encoder": [],
@@ -16,6 +16,13 @@ CLOCK_OHMS = 50
 REFERENCE_OHMS = 10
 INPUT_OHMS = 50
 EDGE = 50e-12
+
+# transient accuracy, from the timestep bench's comparison with a 5 ps run
+SOLVER = ("option klu", "option reltol=2e-4")
+MAX_STEP = 1e-9
+
+# a decision is read, and the next inputs are set, this far into the period after its sampling edge
+READ = 0.6
 
 
 @dataclasses.dataclass(frozen=True)
@@ -79,6 +86,36 @@ def clock(run, first_rise):
             f"Rclk clk_source clk {CLOCK_OHMS}"]
 
 
+def input_source(first, lead, tail):
+    """VIN through its 50 ohm source: moves with real edges, and a slope from lead before a centre time to tail after it."""
+    return [f"Vfrom from 0 dc {first}", f"Vto to 0 dc {first}", "Vat at 0 dc 0", "Vslope slope 0 dc 0", "Vcentre centre 0 dc 0",
+            f"Bin in_source 0 v = v(from) + (v(to) - v(from)) * min(max((time - v(at)) / {EDGE:g}, 0), 1)"
+            f" + v(slope) * (min(max(time - v(centre), {-lead:g}), {tail:g}) + {lead:g})",
+            f"Rin in_source vin {INPUT_OHMS}"]
+
+
+class Input:
+    """The input source of input_source: each move starts at the present value, so the input never jumps."""
+
+    def __init__(self, session, level, lead=0.0, tail=0.0):
+        self.session, self.lead, self.tail = session, lead, tail
+        self.start, self.target, self.at, self.slope, self.centre = level, level, 0.0, 0.0, 0.0
+
+    def value(self, moment):
+        ramp = min(max((moment - self.at) / EDGE, 0), 1)
+        sloped = min(max(moment - self.centre, -self.lead), self.tail) + self.lead
+        return self.start + (self.target - self.start) * ramp + self.slope * sloped
+
+    def move(self, moment, level, slope=0.0, centre=0.0):
+        """Head for a level, or with a slope for one that crosses the level at the centre time."""
+        if slope and centre - self.lead < moment:
+            raise ValueError("a slope must start after the move that sets it")
+        self.start, self.target = self.value(moment), level - slope * self.lead
+        self.at, self.slope, self.centre = moment, slope, centre
+        for name, value in (("vfrom", self.start), ("vto", self.target), ("vat", self.at), ("vslope", self.slope), ("vcentre", self.centre)):
+            self.session.command(f"alter {name} dc={value:.12g}")
+
+
 def logic_line(name, node, level):
     """A static logic input driven through a flip-flop's output resistance."""
     return [f"V{name} {name}_source 0 dc {level}", f"R{name} {name}_source {node} {LOGIC_OHMS}"]
@@ -97,6 +134,45 @@ def ladder(nodes="vrefn vrefp"):
 
 def session(run, name):
     return Session(run.folder / f"{name}.log")
+
+
+def transient_session(run, name, deck_path):
+    """A session with the deck loaded and set up for decisions at consecutive clocks."""
+    opened = session(run, name)
+    opened.load(deck_path)
+    for line in SOLVER:
+        opened.command(line)
+    return opened
+
+
+class Clocks:
+    """Consecutive clocks of one transient, each run up to the moment its decision is read.
+
+    The first rising edge is at half a period. Sources altered at a halt act from that moment, which lies in
+    the tracking phase before the next sampling edge.
+    """
+
+    def __init__(self, run, session, most, max_step=MAX_STEP):
+        self.run = run
+        self.transient = Transient(session, max_step, (most + 1) * run.period)
+        self.edge = -1
+
+    def edge_time(self, edge):
+        return (edge + 0.5) * self.run.period
+
+    def read_time(self, edge):
+        return self.edge_time(edge) + READ * self.run.period
+
+    def next(self):
+        """Run through the next sampling edge to its reading moment, and return that moment."""
+        self.edge += 1
+        moment = self.read_time(self.edge)
+        self.transient.run_to(moment)
+        return moment
+
+    def skip(self, count):
+        for _ in range(count):
+            self.next()
 
 
 def source(words):

@@ -25,9 +25,45 @@ def bisect(decide, low, high, steps):
     decide(levels) returns one truth value a comparator. A level that ends within two resolution steps of
     its window's edge was never bracketed, so the search fails rather than report the edge.
     """
+    level, stuck = _bisect(decide, low, high, steps)
+    if np.any(stuck):
+        raise MeasurementError(f"comparators {[int(index) + 1 for index in np.flatnonzero(stuck)]} have no transition inside their windows")
+    return level
+
+
+def search(decide, low, high, steps, tries=3):
+    """Transition levels in predicted windows; a level found at a window's edge is searched again beyond it.
+
+    The new window is three times as wide and reaches two widths past the edge, so a poor prediction
+    costs clocks rather than the run. Comparators already found are fed their own level meanwhile.
+    """
+    low, high = _window(low, high, steps)
+    found = np.full(low.size, np.nan)
+    for _ in range(tries):
+        level, stuck = _bisect(decide, low, high, steps)
+        fresh = np.isnan(found) & ~stuck
+        found[fresh] = level[fresh]
+        missing = np.isnan(found)
+        if not np.any(missing):
+            return found
+        width = high - low
+        below = missing & (level - low < (high - level))
+        above = missing & ~below
+        low, high = (np.where(below, low - 2 * width, np.where(above, high - width, level - width / 2)),
+                     np.where(below, low + width, np.where(above, high + 2 * width, level + width / 2)))
+    raise MeasurementError(f"comparators {[int(index) + 1 for index in np.flatnonzero(np.isnan(found))]} have no transition "
+                           f"within {tries} widened windows")
+
+
+def _window(low, high, steps):
     low, high = _array(low, "low"), _array(high, "high", len(np.atleast_1d(low)))
     if np.any(high <= low) or steps < 1:
         raise MeasurementError("each window must have high above low, and the search at least one step")
+    return low, high
+
+
+def _bisect(decide, low, high, steps):
+    low, high = _window(low, high, steps)
     start_low, start_high = low.copy(), high.copy()
     for _ in range(steps):
         middle = (low + high) / 2
@@ -39,9 +75,7 @@ def bisect(decide, low, high, steps):
     level = (low + high) / 2
     margin = 2 * (start_high - start_low) / 2 ** steps
     stuck = (level - start_low < margin) | (start_high - level < margin)
-    if np.any(stuck):
-        raise MeasurementError(f"comparators {[int(index) + 1 for index in np.flatnonzero(stuck)]} have no transition inside their windows")
-    return level
+    return level, stuck
 
 
 def trim_step(level_0, level_63, level_64, level_127):

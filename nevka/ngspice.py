@@ -1,4 +1,4 @@
-"""A shared-library ngspice session that keeps one circuit loaded across many short analyses."""
+"""A shared-library ngspice session that keeps one circuit loaded, and transients that halt between clocks."""
 
 import ctypes
 import re
@@ -37,6 +37,7 @@ class Session:
         Session._open = True
         self.log = open(log_path, "w")
         self.errors = []
+        self.printed = []
         self._lib = ctypes.CDLL(library)
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
@@ -49,6 +50,7 @@ class Session:
         line = text.decode(errors="replace")
         line = re.sub(r"^(stdout|stderr) ", "", line)
         self.log.write(line + "\n")
+        self.printed.append(line)
         if FATAL.search(line):
             self.errors.append(line.strip())
         return 0
@@ -58,12 +60,15 @@ class Session:
         return 0
 
     def command(self, text):
+        """Run one command and return what it printed."""
         self.errors.clear()
+        self.printed = []
         self.log.write(f"> {text}\n")
         self.log.flush()
         status = self._lib.ngSpice_Command(text.encode())
         if status != 0 or self.errors:
             raise SimulationError(f"'{text[:80]}' failed: {'; '.join(self.errors[:2]) or f'status {status}'}")
+        return self.printed
 
     def load(self, deck_path):
         self.command(f"source {Path(deck_path).resolve()}")
@@ -84,3 +89,37 @@ class Session:
 
     def close(self):
         self.log.close()
+
+
+class Transient:
+    """One transient run, halted at chosen times so that sources can be altered between decisions.
+
+    Each halt is a stop condition on time; the one that fired is deleted before the next is set, because
+    ngspice keeps every condition and would halt on an old one at once.
+    """
+
+    def __init__(self, session, max_step, stop):
+        self.session, self.max_step, self.stop = session, max_step, stop
+        self.started = False
+
+    def run_to(self, time):
+        if time > self.stop:
+            raise SimulationError(f"the transient was set up to {self.stop:g} s, not {time:g} s")
+        for line in self.session.command("status"):
+            words = line.split()
+            if len(words) > 1 and words[0].isdigit() and words[1] == "stop":
+                self.session.command(f"delete {words[0]}")
+        self.session.command(f"stop when time > {time:.12g}")
+        if self.started:
+            self.session.command("resume")
+        else:
+            self.session.command("destroy all")
+            self.session.command(f"tran {self.max_step:g} {self.stop:g} 0 {self.max_step:g}")
+            self.started = True
+        reached = self.session.vector("time")[-1]
+        if reached < time:
+            raise SimulationError(f"the transient stopped at {reached:g} s before {time:g} s")
+
+    @property
+    def now(self):
+        return float(self.session.vector("time")[-1])

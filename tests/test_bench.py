@@ -30,3 +30,40 @@ def test_ladder_chains_eight_slices():
     assert len(lines) == 8
     assert lines[0].split()[1:6] == ["vrefn", "tap4", "tap1", "tap2", "tap3"]
     assert lines[7].split()[1:6] == ["tap28", "vrefp", "tap29", "tap30", "tap31"]
+
+
+class Recorder:
+    def __init__(self):
+        self.lines = []
+
+    def command(self, text):
+        self.lines.append(text)
+
+
+def test_input_moves_from_where_it_is():
+    session = Recorder()
+    source = bench.Input(session, 1.0, lead=1.5e-9, tail=0.3e-9)
+    source.move(1e-9, 1.2)
+    assert source.value(1e-9) == pytest.approx(1.0)
+    assert source.value(1e-9 + bench.EDGE) == pytest.approx(1.2)
+    source.move(3e-9, 1.1, slope=0.2e9, centre=5e-9)
+    assert source.value(3e-9) == pytest.approx(1.2)
+    assert source.value(3.5e-9 - 1e-12) == pytest.approx(0.8, abs=1e-3)
+    assert source.value(5e-9) == pytest.approx(1.1)
+    assert source.value(5.25e-9) == pytest.approx(1.15)
+    assert source.value(9e-9) == pytest.approx(1.16)
+    assert session.lines[-4] == "alter vto dc=0.8"
+
+
+def test_input_refuses_a_slope_that_starts_before_its_move():
+    source = bench.Input(Recorder(), 1.0, lead=2e-9)
+    with pytest.raises(ValueError):
+        source.move(3.5e-9, 1.1, slope=0.2e9, centre=5e-9)
+
+
+def test_clock_reads_after_the_evaluate_phase():
+    run = bench.Conditions("tt", 1.8, 27, 1.6, 0.8, 250e6, "", None)
+    clocks = bench.Clocks(run, Recorder(), 10)
+    assert clocks.edge_time(0) == pytest.approx(2e-9)
+    assert clocks.read_time(3) == pytest.approx(14e-9 + 0.6 * 4e-9)
+    assert clocks.read_time(3) - clocks.edge_time(3) > run.period / 2

@@ -23,6 +23,37 @@ def test_bisect_fails_outside_window():
         measure.bisect(lambda level: level > truth, np.array([-0.1, -0.1]), np.array([0.1, 0.1]), 14)
 
 
+def test_search_widens_a_missed_window():
+    truth = np.array([0.5, 0.02, -0.2])
+    calls = []
+
+    def decide(level):
+        calls.append(level.copy())
+        return level > truth
+
+    found = measure.search(decide, np.array([0.45, -0.05, -0.05]), np.array([0.55, 0.05, 0.05]), 12)
+    assert np.allclose(found, truth, atol=1e-4)
+    assert len(calls) == 24
+
+
+def test_search_keeps_levels_found_first():
+    truth = np.array([0.01, 0.3])
+    found = measure.search(lambda level: level > truth, np.array([-0.1, -0.1]), np.array([0.1, 0.1]), 14)
+    assert np.allclose(found, truth, atol=1e-4)
+
+
+def test_search_gives_up_after_its_tries():
+    truth = np.array([5.0])
+    with pytest.raises(MeasurementError, match=r"\[1\]"):
+        measure.search(lambda level: level > truth, [-0.1], [0.1], 10, tries=2)
+
+
+def test_search_takes_one_as_above():
+    truth = np.array([0.01])
+    with pytest.raises(MeasurementError):
+        measure.search(lambda level: level < truth, truth - 0.05, truth + 0.05, 10, tries=2)
+
+
 @pytest.mark.parametrize("bad", [[], [np.nan], "x"])
 def test_bisect_refuses_garbled_window(bad):
     with pytest.raises(MeasurementError):
