@@ -65,7 +65,7 @@ In one ss_cold sample the search for the code-63 level of comparator 27 ended at
 
 Calibration decided before test mode had settled
 ------------------------------------------------
-With decisions at consecutive clocks, a trim run at 250 MS/s gave a residual sigma of 2.2 mV and left many codes at exactly 64. TM reaches the 31 samplers through a flip-flop's 2 kohm and about 2 pF of mux gates, so it settles with a time constant near 4 ns, and the first decisions after a change of mode were taken with the mux half switched. The runs that started every decision from an operating point never showed it. The benches now start in test mode from the operating point and wait four clocks after the change to conversion.
+With decisions at consecutive clocks, a trim run at 250 MS/s gave a residual sigma of 2.2 mV and left many codes at exactly 64. TM reaches the 31 samplers through a flip-flop's 2 kohm and about 2 pF of mux gates, so it settles with a time constant near 4 ns, and the first decisions after a change of mode were taken with the mux half switched. The runs that started every decision from an operating point never showed it. The benches now start in test mode from the operating point and wait three clocks (almost four time constants) after the change to conversion.
 
 Long save commands cut by ngspice
 ---------------------------------
@@ -82,3 +82,15 @@ The first transient settings (KLU, reltol 2e-4, trtol 15, 1 ns largest step) wer
 Transition levels depend on the inputs before them
 --------------------------------------------------
 At ff_hot, with mismatch off and code 64, two searches of the level of position 1 at a 5 ps step, one over a 60 mV window in 14 steps and one over 80 mV in 13 steps, ended 1.9 mV apart (-1.27 and -3.15 mV from the tap), each consistent with its own decisions. The level depends on the comparator's recent inputs, most likely through the tap's slow recovery from the sampler's decision-dependent kick (about 9 ns through the ladder and the tap decoupling) and through tracking that has not settled at the end of the tracking phase. Decisions at consecutive clocks now show it, where runs from an operating point did not. It stays open with the front end.
+
+Front end without the series mux, first attempt
+-----------------------------------------------
+Three transmission gates a comparator (VIN to INP on PHS with TM low, the tap to INP on PHS with TM high, the tap to INN), each an lvt 1/0.15 um NMOS with an lvt 1/0.35 um PMOS driven by its own NAND or NOR and inverter, with a lighter PHSB stage. On a deck of 31 samplers and amplifiers on the core's phase lines with a 50 ohm input, the shift at positions 1, 8, 16, 24 and 31 stayed within 1 mV at tt and ss_cold and reached 1.24 mV at ff_hot, but only because the PMOS gates were timed to rise about 35 ps after the NMOS gates fell: with the opposite skew it was +3.4 mV. The gates' release into the bus was cancelled, not removed. The aperture spread at ss_cold was 187 ps over 31 positions, because near 1.0 V at 1.7 V and 0 C an lvt PMOS conducts 0.064 mS a micron and an lvt NMOS 0.003 mS, so a 1 um gate is about 15 kohm mid-range. Wider gates gave 189 and 179 ps while the shift grew with their charge. A slope that started 0.6 ns before the edge read 85 ps where a 1.5 ns lead-in read 208 ps, so the convert bench's slope starts about 1.9 ns before the edge. Not adopted.
+
+Bottom-plate sampling, second attempt
+-------------------------------------
+Each hold capacitor's lower plate went to VSS through an NMOS that opened first on PHS, and a second NMOS returned it before PHE. The input gates (lvt 2/0.15 and 4/0.35 um) opened later, and the tail stopped once the latch had decided. The shift was still -9 to +21.5 mV at ff_hot and the aperture spread 145 ps at ss_cold. The amplifier reads the top plate, whose own parasitic (the pair's gate and the gates' junctions, about 25 to 30 fF by estimate) keeps a weight near 0.3 on the bus voltage at the input gates' release, so the 31 gates' charge in the 50 ohm bus still reaches the held value, and the level-dependent release adds to the tracking lag in the same way. The tail stop and a lighter PHS stage cut the core's power at tt from 7.30 to 6.53 mW on the same deck, less than the 6 mW row. PHE then rose 198 to 290 ps after PHS to keep the order of events. Not adopted.
+
+Segmented trim bank costs twice the simulation
+----------------------------------------------
+A bank with the three lower bits binary and the four upper bits as fifteen 8-unit elements, each its own instance, decoded in the comparator (one inverting gate a element driving one bank and an inverter driving the other), kept the step across every element boundary within 2.5 mV at the top tap at every corner: worst 1.94 mV at tt, 1.74 mV at ss_cold and 2.44 mV at ff_hot, on decks of two comparators with seeds 1 to 5. The range at the bottom tap stayed at 32.4 mV or more. The comparator grew from 101 to 201 devices, so every clock of the array and the core would cost about twice as much, and the benches would pass the CPU limit of the sign-off run. Two findings came with it. The two predecode nets first came from minimum gates that each fed eight element gates and settled in 6.2 ns at ss_cold, so decisions after a large code change followed the old code until they were sized like element drivers (0.84 ns). The step from code 111 to 112 sits 0.3 to 0.4 mV above the other element boundaries in every sample at tt and ff_hot, for a reason not found yet. Not adopted until the decoder costs fewer devices.

@@ -7,7 +7,7 @@ from nevka import bench, measure
 POSITIONS = np.arange(1, 32)
 WARM_CLOCKS = 2
 # TM reaches every sampler through a flip-flop's 2 kohm, so a change of mode waits this many clocks
-MODE_CLOCKS = 4
+MODE_CLOCKS = 3
 
 
 def circuit(run, positions=POSITIONS):
