@@ -58,8 +58,10 @@ def convert():
     run = bench.conditions()
     bench.source("schematic simulation, decisions at consecutive clocks")
     positions = comparators.POSITIONS
+    # code 0 reaches below VREFN, so its sample is half an LSB under it
     mid_code = [run.vrefn + (code + 0.5) * run.lsb for code in range(32)]
-    # the code-0 level first, then for each tap: on the tap, on a slope through it, and mid-code above it
+    mid_code[0] = run.vrefn - 0.5 * run.lsb
+    # code 0 first, then for each tap: on the tap, on a slope through it, and mid-code above it
     staircase = [("mid", 0)] + [(kind, position) for position in positions for kind in ("tap", "slope", "mid")]
     planned = comparators.WARM_CLOCKS + 7 + STEADY_CLOCKS + comparators.MODE_CLOCKS + 1 + len(staircase) + 2
     lead = (1 - bench.READ) * run.period - 0.1e-9
@@ -70,11 +72,11 @@ def convert():
     saved += ["v(supply)", "i(vvdd)", "v(refp_source)", "i(vrefp)", "v(refn_source)", "i(vrefn)"]
     array = comparators.Array(run, session, planned, tap_nodes=core_tap, saved=saved)
     array.set_test_mode(True)
-    taps = array.taps()
     started = time.process_time()
     source = bench.Input(session, run.tap(16), lead, SLOPE_TAIL)
     array.set_codes(np.full(positions.size, 64))
     array.clocks.skip(comparators.WARM_CLOCKS)
+    taps = array.taps()
 
     # calibration in test mode, then the held inputs it leaves
     codes = comparators.calibrate(array)

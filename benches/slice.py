@@ -67,8 +67,8 @@ class Slice:
             self.session.command(f"alter vtrim{position}_{bit} dc={self.run.vdd if code >> bit & 1 else 0}")
 
     def taps(self):
-        self.session.command("op")
-        return [self.session.vector(f"v(xslice.tap{position + 1})")[0] for position in range(3)]
+        """Taps as the comparators load them, at the last reading moment."""
+        return [self.session.value_at(f"v(xslice.tap{position + 1})", self.moment) for position in range(3)]
 
     def decide(self, position, level):
         self.input.move(self.moment, level)
@@ -114,15 +114,16 @@ def slice_bench():
     for end, place, low, high, position in (("bottom", 0, run.vrefn, run.vrefn + 4 * lsb, 0), ("top", 7, run.vrefp - 4 * lsb, run.vrefp, 2)):
         path = bench.deck(run, f"slice_{end} slice at the {end} of the range", ["nevka_slice"], circuit(run, place, low, high))
         if session is None:
-            session = bench.transient_session(run, "slice", path)
+            session = bench.transient_session(run, "slice", path, large=False)
         else:
             session.command("remcirc")
             session.load(path)
             for line in bench.SOLVER:
                 session.command(line)
         unit = Slice(run, session, place, (low + high) / 2)
-        tap = unit.taps()[position]
-        unit.clocks.skip(2)
+        unit.moment = unit.clocks.next()
+        unit.moment = unit.clocks.next()
+        tap = (unit.taps() + [high])[position]
         middle = unit.level(position, 64, tap - 0.032, tap + 0.032, 9)
         lowest, highest = unit.trim_ends(position, middle)
         if end == "bottom":

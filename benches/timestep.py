@@ -45,7 +45,7 @@ def timestep():
     path = bench.deck(run, "timestep three comparators of the array", ["nevka_comparator"], comparators.circuit(run, POSITIONS))
     session = bench.session(run, "timestep")
     session.load(path)
-    session.command("option klu")
+    session.command(bench.SPARSE_LARGE)
     for line in REFERENCE:
         session.command(line)
     taps = np.array([run.tap(position) for position in POSITIONS])

@@ -25,12 +25,12 @@ def trim():
     array = comparators.Array(run, session, planned)
     # test mode from the operating point on, so the only change of mode is the one after calibration
     array.set_test_mode(True)
-    taps = array.taps()
     ones = np.ones(comparators.POSITIONS.size, dtype=int)
     started = time.process_time()
     array.set_codes(64 * ones)
-    array.set_inputs(taps)
+    array.set_inputs([run.tap(position) for position in comparators.POSITIONS])
     array.clocks.skip(comparators.WARM_CLOCKS)
+    taps = array.taps()
 
     # calibration, then the levels it leaves
     codes = comparators.calibrate(array)

@@ -94,3 +94,11 @@ Each hold capacitor's lower plate went to VSS through an NMOS that opened first 
 Segmented trim bank costs twice the simulation
 ----------------------------------------------
 A bank with the three lower bits binary and the four upper bits as fifteen 8-unit elements, each its own instance, decoded in the comparator (one inverting gate a element driving one bank and an inverter driving the other), kept the step across every element boundary within 2.5 mV at the top tap at every corner: worst 1.94 mV at tt, 1.74 mV at ss_cold and 2.44 mV at ff_hot, on decks of two comparators with seeds 1 to 5. The range at the bottom tap stayed at 32.4 mV or more. The comparator grew from 101 to 201 devices, so every clock of the array and the core would cost about twice as much, and the benches would pass the CPU limit of the sign-off run. Two findings came with it. The two predecode nets first came from minimum gates that each fed eight element gates and settled in 6.2 ns at ss_cold, so decisions after a large code change followed the old code until they were sized like element drivers (0.84 ns). The step from code 111 to 112 sits 0.3 to 0.4 mV above the other element boundaries in every sample at tt and ff_hot, for a reason not found yet. Not adopted until the decoder costs fewer devices.
+
+Slice stalled at ss_cold under KLU
+----------------------------------
+The slice bench at ss_cold ran for 16 minutes of CPU without finishing, and a rerun spent minutes in its first operating point, while the same deck at tt and ff_hot and the array and core at every corner ran normally. Both operating points needed gmin and source stepping. Without KLU the slice runs at 1.1 s of CPU a clock at ss_cold, so KLU is kept for the array and the core only, and the benches take the taps from the transient after two clocks instead of an operating point of their own.
+
+Code 0 missed by the staircase
+------------------------------
+The first staircase took its code-0 sample at 0.8125 V. At ff_hot comparator 1 decides 21 mV below its tap in conversion (the open shift between test mode and conversion), so that sample read code 1 and code 0 counted as missing. Code 0 covers every input below the first transition, so its sample now lies half an LSB below VREFN, as the first cut's ramp started 1.25 LSB below it.

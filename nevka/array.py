@@ -44,11 +44,14 @@ class Array:
         self.clocks = bench.Clocks(run, session, most_clocks, max_step)
 
     def taps(self):
-        """Tap voltages at the operating point, taken before the first clock."""
-        if self.clocks.transient.started:
-            raise measure.MeasurementError("the taps are read before the transient starts")
-        self.session.command("op")
-        return np.array([self.session.vector(name)[0] for name in self.tap_names])
+        """Tap voltages as the comparators load them, at the last reading moment.
+
+        An operating point of its own is avoided: with the latches' two stable states it can take minutes.
+        """
+        if not self.clocks.transient.started:
+            raise measure.MeasurementError("the taps are read once the array has run some clocks")
+        moment = self.clocks.read_time(self.clocks.edge)
+        return np.array([self.session.value_at(name, moment) for name in self.tap_names])
 
     def set_codes(self, codes):
         codes = np.asarray(codes, dtype=int)

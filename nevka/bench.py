@@ -18,7 +18,9 @@ INPUT_OHMS = 50
 EDGE = 50e-12
 
 # transient accuracy, from the timestep bench's comparison with a 5 ps run
-SOLVER = ("option klu", "option reltol=2e-4")
+SOLVER = ("option reltol=2e-4",)
+# KLU takes about a third off a clock of the array and the core; on the slice at ss_cold its operating point stalls
+SPARSE_LARGE = "option klu"
 MAX_STEP = 1e-9
 
 # a decision is read, and the next inputs are set, this far into the period after its sampling edge
@@ -136,11 +138,11 @@ def session(run, name):
     return Session(run.folder / f"{name}.log")
 
 
-def transient_session(run, name, deck_path):
+def transient_session(run, name, deck_path, large=True):
     """A session with the deck loaded and set up for decisions at consecutive clocks."""
     opened = session(run, name)
     opened.load(deck_path)
-    for line in SOLVER:
+    for line in SOLVER + ((SPARSE_LARGE,) if large else ()):
         opened.command(line)
     return opened
 
