@@ -164,9 +164,71 @@ The plan to repair the front end, the trim carry and the benches' cost was revie
      - At 10 s a clock of the core and about 25 s a clock of the array at a 20 ps step, the benches as planned add up to about 375 core-minutes against 140.
      - serious
      - Decisions at consecutive clocks of one transient halted between clocks (no operating point a decision), one decision a bisection step, windows predicted from levels already found and widened only where a level is not bracketed, KLU with reltol 2e-4 and a 1 ns largest step, chosen against a 5 ps run on the same inputs, and the 250 MS/s trim runs stopping after the levels that DNL needs.
-     - timestep bench (project row timestep_error); .ci/run prints each bench's CPU time and the run's peak memory.
+     - timestep bench (project row timestep_error); .ci/run prints each bench's CPU time and the run's peak memory. The sign-off run of a58e145 took 233 core-minutes, so the cost stays listed in signoff/pending.
    * - DR-22
      - A ramp at two samples a code moves 2.5 mV/ns, so 115 to 274 ps of aperture delay puts VIN 0.3 to 0.7 mV off the tap, a large part of the 1 mV shift row.
      - moderate
      - The convert bench drives a staircase that holds VIN on each tap through its tracking phase, with a mid-code step between taps for the code checks.
      - convert bench, tm_shift.
+
+Review of the bootstrapped front end
+------------------------------------
+
+A third front end was designed after the two attempts in the design failures: a bootstrapped NMOS from VIN onto INP whose boosted gate also drives an identical NMOS from the tap onto INN (through 2.2 kohm standing in for each gate's share of the 50 ohm bus), matched tap gates on both sides in test mode, 34 fF hold capacitors, a tail that stops once the latch has decided, and PHSB made inside the clock driver. On its designer's deck of 31 samplers and amplifiers on the core's phase lines (schematic, mismatch off) it gave a shift within 0.66 mV at positions 1, 8, 16, 24 and 31 at all three corners, an aperture spread of 13.3 ps at ss_cold over 31 positions and 5.82 mW for the core at tt. Its plan was reviewed by a reviewer with the specification and the plan alone, who worked the cases by hand and from the designer's saved waveforms and ran no simulation. It is not in the cells. Each finding below must be closed before it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - The tap-side NMOS's gate is the boosted node, VIN plus about 1.3 V, while its channel sits at the tap. At VIN 1.573 V position 1 sees 2.00 to 2.03 V gate to channel at every corner, about 2.05 V at 1.6 V and about 2.3 V for a 1.9 V input, above the 1.95 V limit of the 1.8 V devices, in every tracking phase where VIN is above 1.48 to 1.60 V.
+     - serious
+     - Limit the boost to about 1.17 V (a ratio near 0.62), recheck the aperture at ss_cold, and state an absolute maximum input.
+     - convert bench: largest gate-to-channel voltage of every tap-side gate over the staircase and an over-range step at ff_hot, limit 1.95 V.
+   * - DR-24
+     - The test-mode match cancels a bus term of about 1.3 to 2.4 mV that scales with the source impedance (0.8 to 1.1 mV a kohm of the replica resistor at ff_hot). With a 75 ohm source position 1 moves to about -1.2 to -1.7 mV, with 25 ohm positions 16 to 31 to +1.0 to +1.6 mV, and a 1 pF pin acts like the 25 ohm case.
+     - serious
+     - Cut the charge drawn from the bus at the sampling edge (1.2 to 1.7 fC a comparator now) at its source, then size the replica for what is left.
+     - convert bench shift with 25, 50 and 75 ohm sources and a pin model, at tt and ff_hot.
+   * - DR-25
+     - Test mode and conversion hold different common modes at tail turn-on (-16 to -28 mV from the tap in conversion, -1 to +57 mV in test mode, the test-mode edge still moving at ss_cold), so a code found in test mode misses by 5 to 7 % of the offset it cancels at the upper taps: 0.8 to 1.9 mV for a 3-sigma comparator.
+     - moderate
+     - Bring the two modes' common modes within about 10 mV, or show the effect inside the budget with mismatch on.
+     - trim bench with mismatch, residual against pre-trim offset; convert bench shift as transition levels at trimmed codes.
+   * - DR-26
+     - The boost's PMOS stays on while the gate is pulled down, so the boost capacitor's top falls to 0.72 V below VDD (forward-biasing the charge PMOS's diffusion) and its plate to -0.39 to -0.47 V every clock; this drag is the main bus current behind DR-24.
+     - moderate
+     - Open the connecting PMOS before the discharge.
+     - convert bench: lowest boost-capacitor top and plate voltages at every corner.
+   * - DR-27
+     - The same circuit under two node namings gave shifts up to 0.31 mV apart at ff_hot, and the held value moved up to 0.45 mV between consecutive clocks on one level at ss_cold, so the 0.66 mV figure and the replica's slope sit inside the scatter.
+     - moderate
+     - Quote a shift only from settings shown to agree within 0.05 mV, and from a held value that has settled.
+     - timestep bench; convert bench.
+   * - DR-28
+     - The 5.82 mW was measured on a slow ramp. A near-Nyquist tone crosses about 20 taps a clock and adds about 0.25 to 0.3 mW in the thermometer and encoder nets, about 6.1 mW.
+     - moderate
+     - Measure power with a tone and print the input beside the figure.
+     - convert bench at tt with a -1 dBFS tone near 100 MHz.
+   * - DR-29
+     - The benches still pass PHSB to the clock driver, comparator and slice, and the old node counts to the sampler and amplifier, so slice, trim, timestep and noise cannot run on the changed cells; the noise deck's held sampler would leave the boosted node undefined.
+     - moderate
+     - Change the callers with the cells, and give the noise deck a defined boosted node.
+     - every bench in the sign-off run.
+   * - DR-30
+     - The dummy at position 32 never leaves tracking, so its boosted node is never refreshed, sags within microseconds, and its gate then opens for VIN above about 1.0 V and takes about 45 fF off the bus.
+     - minor
+     - Drive the dummy's sampler from PHS with its tail off, and size the replica for 32 shares.
+     - convert bench shift with the dummy's gate forced high and low.
+   * - DR-31
+     - Comments in the sampler call a falling edge a rise and give kT/C as 0.41 mV where it is 0.49 mV at 27 C.
+     - minor
+     - Correct them.
+     - none.
+
+Checked without a fault: the net charge drawn from a tap each clock (zero in steady state, about 1 to 1.5 fC each way, 0.2 mV or less on 9 pF), the input current for the datasheet (80 to 112 uA average, 1.7 to 2.5 mA peaks, the bus back within 0.1 mV 50 ps before the edge), VIN at 0.8 V against the top tap, the other devices at 1.9 V, start-up from power-up in either phase and after a long hold, the order of the local edges at position 1 at the three corners (PHS to PHE 97, 112 and 143 ps), changes of mode, the replica resistor's mismatch (0.05 to 0.1 mV), noise (about 0.6 mV), the trim step and range on the smaller hold capacitors, the decision time at ss_cold and the random aperture from mismatch (2 to 3 ps). Not checked: the fs and sf corners, the fast-and-hot crossing at 1.7 V and the n-well capacitance of the boosted node.

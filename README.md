@@ -21,24 +21,40 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| decision time, 2 mV, bottom tap, code 127 | at most 2.0 ns | 0.77 ns | 1.20 ns | 0.54 ns | slice |
-| trim step, top tap | at most 2.5 mV | 1.65 mV | 1.44 mV | 1.90 mV | slice |
-| trim range, bottom tap | at least 30 mV | 38.3 mV | 33.5 mV | 50.4 mV | slice |
-| aperture spread, 11 taps (project row) | at most 60 ps | 76.6 ps (open) | 158.6 ps (open) | 29.7 ps | slice |
-| largest trim step, 31 taps | at most 2.5 mV | 2.76 mV (open) | 3.31 mV (open) | 2.68 mV (open) | trim |
-| smallest trim range, 31 taps | at least 30 mV | 38.0 mV | 32.9 mV | 50.9 mV | trim |
-| offset sigma before trim | reported | 5.8 to 8.0 mV | 6.8 to 8.4 mV | 6.5 to 8.0 mV | trim |
-| residual offset sigma | at most 2 mV | 0.71 mV | 0.66 mV | 0.78 mV | trim |
-| DNL from trimmed levels | within 0.5 LSB | 0.07 LSB | 0.05 LSB | 0.10 LSB | trim |
+| decision time, 2 mV, bottom tap, code 127 | at most 2.0 ns | 0.77 ns | 1.18 ns | 0.54 ns | slice |
+| trim step, top tap | at most 2.5 mV | 1.54 mV | 1.34 mV | 1.82 mV | slice |
+| trim range, bottom tap | at least 30 mV | 38.6 mV | 32.9 mV | 50.0 mV | slice |
+| largest trim step, 31 taps | at most 2.5 mV | 2.60 mV (open) | 2.85 mV (open) | 2.55 mV (open) | trim |
+| smallest trim range, 31 taps | at least 30 mV | 38.7 mV | 32.6 mV | 50.8 mV | trim |
+| offset sigma before trim | reported | 5.8 to 8.2 mV | not run | not run | trim |
+| residual offset sigma | at most 2 mV | 1.44 mV | not run | not run | trim |
+| DNL from trimmed levels | within 0.5 LSB | 0.09 LSB | 0.06 LSB | 0.10 LSB | trim |
+| DNL from trimmed levels at 250 MS/s (stretch) | within 0.5 LSB | 0.07 LSB | not run | not run | trim |
 | input-referred noise, top tap (estimate) | at most 1 mV | 0.44 mV | 0.39 mV | 0.53 mV | noise |
-| missing codes, full-scale ramp | none | 0 | 0 | 0 | convert |
-| code reversals, rising ramp | none | 0 | 0 | 0 | convert |
-| power at 200 MS/s | at most 6 mW at tt | 7.14 mW (open) | 6.10 mW | 8.83 mW | convert |
-| test-mode to conversion shift (project row) | at most 1 mV | 22.3 mV (open) | 16.6 mV (open) | 31.6 mV (open) | convert |
+| missing codes, full-scale staircase | none | 0 | 0 | 0 | convert |
+| code reversals, rising staircase | none | 0 | 0 | 0 | convert |
+| power at 200 MS/s | at most 6 mW at tt | 7.32 mW (open) | not judged | not judged | convert |
+| test-mode to conversion shift, 31 positions (project row) | at most 1 mV | 22.5 mV (open) | 16.6 mV (open) | 29.5 mV (open) | convert |
+| aperture spread, 31 positions (project row) | at most 60 ps | 102.4 ps (open) | 196.1 ps (open) | 44.8 ps | convert |
+| decisions against a 5 ps run (project row) | within 0.2 mV | 0.015 mV | 0 mV | 0 mV | timestep |
 
-Each figure is from `signoff run signoff/nevka.toml` (the run that `make test` makes), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner, fixed seeds). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic, its flow and the slice layout, none of which is built yet.
+Each figure is from one `signoff run signoff/nevka.toml` of commit a58e145 (the run that `make test` makes in .ci/run, on a clean clone), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic, its flow and the slice layout, none of which is built yet.
 
-One clock of `nevka_core` costs 9.6 to 11.8 s of CPU at the convert bench's 50 ps time step, measured in the sign-off run with eight jobs on eight cores. In that run the trim bench took 20 to 25 CPU minutes a sample (55 decisions of the 31-comparator array), the convert bench 17 to 23 minutes a corner, the slice bench 6 to 8 minutes a corner and the noise bench under 5 seconds. The whole sign-off run took 60 minutes on eight cores (3,623 s, SIGNOFF OPEN).
+Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
+
+## Cost
+
+Figures from the same run, with five jobs on eight cores. CPU a clock grows with the number of jobs: the array took 7.1 s a clock running alone and 12 to 13.5 s beside four other jobs.
+
+| bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
+|---|---|---|---|---|---|
+| trim | ladder and 31 comparators, each with its own input | 49 to 56 (26 at 250 MS/s) | 14 | 11.8 to 13.5 s | 144 min |
+| convert | nevka_core | 110 | 3 | 13.1 to 14.9 s | 78 min |
+| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 1.1 to 1.2 s | 5 min, and about 5 for the fault |
+| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.5 to 2.9 s and 0.7 s | 3 min |
+| noise | one comparator, .noise | 2 | 3 | | 0.2 min |
+
+The whole `signoff run` took 58 minutes of wall time and 233 core-minutes of CPU (14,000 s user), with at most 13.5 GB in use on the machine. That is over the 200 core-minutes that the sign-off run may take. The trim bench is the first to cut: its array has about 3,100 kit devices, and a clock costs about 140 time points whatever the search.
 
 ## Use
 
@@ -47,7 +63,7 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 | command | what it does |
 |---|---|
 | `make` | writes the generated parent cells into `build/cells` and runs the convert bench at the typical corner, printing its figures |
-| `make test` | unit tests of the measurement code, then the list of open items, then `signoff run` on `signoff/nevka.toml` |
+| `make test` | unit tests of the measurement code, then the list of open items, then `signoff run` on `signoff/nevka.toml` with one job a core and no more than fit 20 GB |
 
 `make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing.
 
@@ -56,8 +72,8 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit a file; `nevka_encoder`, `nevka_slice` and `nevka_core` are written by `tools/generate_cells.py` |
-| `benches/` | the slice, trim, noise and convert benches, each a command that builds its deck and runs ngspice through its shared library |
-| `nevka/` | measurement code: level searches, trim step and range, offset sigma, DNL, codes, power, noise integration |
+| `benches/` | the slice, trim, noise, timestep and convert benches, each a command that builds its deck and runs ngspice through its shared library |
+| `nevka/` | the ngspice session and its halted transients, the benches' drive, and measurement code: level searches, trim step and range, offset sigma, DNL, codes, power, noise integration |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | unit tests, and planted faults in `tests/faults/` |
 | `doc/` | design review and design failures |
