@@ -1,14 +1,23 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/nevka.toml
-# parallel simulations: one a core, and no more than fit 20 GB at 3.7 GB each (the core's deck)
-JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), int(20 / 3.7), int(os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') / 2**30 / 3.7))))")
+SLICE := signoff/slice.toml
+# parallel simulations: two at most, and no more than fit the free memory at 3.7 GB each (the core's deck).
+# a clock of the array is bound by memory traffic (7.1 s of CPU alone, 12 to 13.5 s beside four other jobs),
+# so more jobs add CPU time rather than save it
+JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(2, os.cpu_count(), int(os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') / 2**30 / 3.7))))")
 
-.PHONY: all cells convert test unit signoff pending bench clean
+.PHONY: all cells layout convert test unit signoff pending bench crossings clean
 
-all: cells convert
+all: cells layout convert
 
 cells:
 	$(PYTHON) tools/generate_cells.py build/cells
+
+layout: build/gds/nevka_slice.gds
+
+build/gds/nevka_slice.gds: layout/nevka_slice.py
+	$(PYTHON_EXE) layout/nevka_slice.py $@
 
 convert:
 	signoff sim $(CONFIG) convert --corner tt
@@ -16,13 +25,23 @@ convert:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-test: cells unit pending signoff
+# each block's shortest bench at the crossings of the ranges, outside CI; the Crossings document records the results
+CROSSINGS := ss_cold_1v9,ss_hot,ff_hot_1v7,ff_res_high,ss_res_low
+crossings: cells
+	signoff sim crossings/nevka.toml slice noise convert --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+test: cells layout unit pending signoff
 
 unit:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; echo "unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# the core's configuration, then the drawn slice's; both must end OPEN or PASS
+TIMED = /usr/bin/time -f "$(1): %e s wall, %U s user and %S s system CPU, largest process %M kB"
 signoff:
-	@start=$$(date +%s); echo "signoff run with $(JOBS) jobs"; signoff run -j $(JOBS) $(CONFIG); status=$$?; echo "signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
+	@echo "signoff run with $(JOBS) jobs"; \
+	$(call TIMED,signoff run of the core) signoff run -j $(JOBS) $(CONFIG); status=$$?; \
+	$(call TIMED,signoff run of the slice) signoff run -j $(JOBS) $(SLICE); slice=$$?; \
+	[ $$status -eq 0 ] && [ $$slice -eq 0 ]
 
 pending:
 	@echo "open items in signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending

@@ -1,3 +1,4 @@
+import dataclasses
 import resource
 import time
 
@@ -12,6 +13,12 @@ NOMINAL_FCLK = 200e6
 STEEPEST = 3e-3
 # calibration, trimmed levels, levels at 127, 0, 64 and 63, and the clocks before the first decision
 CLOCKS = {"calibration": 7, "trimmed": 7, "level127": 8, "level0": 8, "level64": 7, "level63": 7}
+# the codes are used unchanged at the supply and temperature ends farther from those of calibration
+SUPPLY_RANGE = (1.7, 1.9)
+TEMPERATURE_RANGE = (0.0, 85.0)
+# wider than the trimmed window, because the offsets drift with supply and temperature
+FAR_WINDOW = 0.008
+FAR_STEPS = 8
 
 
 def trim():
@@ -39,7 +46,7 @@ def trim():
     bench.figure("residual_sigma_mv", 1e3 * measure.offset_sigma(trimmed, taps))
     bench.figure("dnl_lsb", measure.dnl(trimmed))
     if linearity_only:
-        report(run, array, started)
+        report(started, array)
         return
 
     # levels across the trim
@@ -66,13 +73,48 @@ def trim():
     bench.figure("step_mv", 1e3 * step.max())
     bench.figure("range_mv", 1e3 * reach.min())
     bench.figure("pretrim_sigma_mv", 1e3 * measure.offset_sigma(middle, taps))
-    report(run, array, started)
+
+    # trimmed once
+    far = far_conditions(run)
+    print(f"codes kept, levels at {far.vdd:g} V and {far.temp:g} C", flush=True)
+    moved = use_codes(far, session, codes)
+    far_taps = moved.taps()
+    far_levels = comparators.level_at(moved, codes, far_taps - FAR_WINDOW, far_taps + FAR_WINDOW, FAR_STEPS)
+    bench.figure("once_residual_sigma_mv", 1e3 * measure.offset_sigma(far_levels, far_taps))
+    bench.figure("once_dnl_lsb", measure.dnl(far_levels))
+    report(started, array, moved)
 
 
-def report(run, array, started):
+def far_end(value, ends):
+    """The end of a range farther from a value; the lower end where both are as far."""
+    return max(ends, key=lambda end: round(abs(end - value), 9))
+
+
+def far_conditions(run):
+    return dataclasses.replace(run, vdd=far_end(run.vdd, SUPPLY_RANGE), temp=far_end(run.temp, TEMPERATURE_RANGE))
+
+
+def use_codes(far, session, codes):
+    """A new transient of the same sample at other supply and temperature, in conversion with the given codes.
+
+    The nodes saved for the first transient are saved again, so they are not asked for twice.
+    """
+    session.command(f"option temp={far.temp:g}")
+    bench.set_supply(session, far)
+    planned = comparators.WARM_CLOCKS + FAR_STEPS * 3
+    moved = comparators.Array(far, session, planned, save=False)
+    moved.set_test_mode(False)
+    moved.set_codes(codes)
+    moved.set_inputs([far.tap(position) for position in comparators.POSITIONS])
+    moved.clocks.skip(comparators.WARM_CLOCKS)
+    return moved
+
+
+def report(started, *arrays):
     seconds = time.process_time() - started
-    clocks = array.clocks.edge + 1
-    print(f"cpu: {seconds / clocks:.2f} s a clock of the array, {clocks} clocks ({array.decisions} decisions), "
+    clocks = sum(array.clocks.edge + 1 for array in arrays)
+    decisions = sum(array.decisions for array in arrays)
+    print(f"cpu: {seconds / clocks:.2f} s a clock of the array, {clocks} clocks ({decisions} decisions), "
           f"{time.process_time():.0f} s in all, peak memory {resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024:.0f} MB", flush=True)
 
 

@@ -102,3 +102,27 @@ The slice bench at ss_cold ran for 16 minutes of CPU without finishing, and a re
 Code 0 missed by the staircase
 ------------------------------
 The first staircase took its code-0 sample at 0.8125 V. At ff_hot comparator 1 decides 21 mV below its tap in conversion (the open shift between test mode and conversion), so that sample read code 1 and code 0 counted as missing. Code 0 covers every input below the first transition, so its sample now lies half an LSB below VREFN, as the first cut's ramp started 1.25 LSB below it.
+
+Slice layout with full-width channels
+-------------------------------------
+The first drawn slice places every device in rows of diffusion strips, gives every net of a row its own metal 2 track in the channel beside it, and joins tracks to metal 3 trunks at the right of the block. It is DRC and LVS clean, but each trim bank's 127 unit capacitors sit in eight rows of 16 unit pairs, so outp and outn run the width of the 100 um rows eight times. The extraction gives 241 fF on outp and 186 fF on outn against the schematic's 88 fF of devices. On the decide bench the latch had not regenerated 2.5 ns into the evaluate phase at any corner, and the 55 fF imbalance put the trip at the top of the search window. The extracted deck also ran about 25 times slower than the schematic one (6 minutes of CPU for 13 ns). The banks must be compact, mirrored arrays beside the amplifier, with local wiring to outp and outn.
+
+Latch nets on trunks at the block's edge
+----------------------------------------
+With the trim banks drawn as one mirrored array beside the amplifier, outp and outn fell to 32 fF each, matched within 0.5 fF, but setn and resn still carried 40 fF, T 38 fF and the tail 33 fF, because their metal 3 trunks stood at the right of a 90 um block. Each internal net now has its trunk among its own stubs, T has no full-height trunk, and the tail has its own row above the input pair, which brought the latch nets to 5 to 11 fF.
+
+Hold node beside a clock trunk
+------------------------------
+Moving T off the edge trunks put the PHE trunk beside inn, with 9.3 fF between them. inn jumped by about 110 mV after sampling and the comparator stuck at one decision. The inp and inn trunks now stand between the VSS, VDD and TM trunks.
+
+Set-reset latch slow at ss_cold when drawn
+------------------------------------------
+The second slice layout meets the decision time at tt (1.48 ns) and ff_hot (1.08 ns), extracted, but at ss_cold the falling decision does not arrive within the evaluate phase, where the schematic takes 1.12 ns. The falling decision passes through both NAND gates of the set-reset latch, and its nets carry 7 to 10 fF of channel wiring each. Removing that wiring alone from the extracted deck gives 1.61 and 1.86 ns. The latch and set-reset latch are to be drawn as one compact cell wired on metal 1. It stays open.
+
+Shared channel track for both rows
+----------------------------------
+Giving a net that both rows of a channel use one track, instead of one track for each row, saved under 1 fF, but the stubs from the two rows then crossed and failed DRC. The channels keep one track for each row.
+
+Empty tracks between fast nets
+------------------------------
+An empty track between each pair of fast nets lengthened every stub, so each latch net gained 1 to 2 fF instead of losing coupling. Only the two sides of a differential pair are kept apart, by one empty track between the groups.

@@ -29,7 +29,7 @@ class Array:
     """Decisions of the array at consecutive clocks of one transient, so each follows the one before it."""
 
     def __init__(self, run, session, most_clocks, positions=POSITIONS, outputs="t{}", tap_nodes="tap{}".format, saved=(),
-                 max_step=bench.MAX_STEP):
+                 max_step=bench.MAX_STEP, save=True):
         self.run, self.session, self.positions = run, session, np.asarray(positions)
         self.codes = np.full(self.positions.size, -1)
         self.inputs = np.full(self.positions.size, np.nan)
@@ -39,7 +39,7 @@ class Array:
         self.tap_names = [f"v({tap_nodes(position)})" for position in self.positions]
         # ngspice cuts long command lines, so the nodes are saved a few at a time
         names = self.outputs + self.tap_names + list(saved)
-        for first in range(0, len(names), 16):
+        for first in range(0, len(names) if save else 0, 16):
             session.command("save " + " ".join(names[first:first + 16]))
         self.clocks = bench.Clocks(run, session, most_clocks, max_step)
 

@@ -83,9 +83,19 @@ def supplies(run):
 
 def clock(run, first_rise):
     """CLK low until the first rising edge, then a 50% square wave."""
+    return [f"Vclk clk_source 0 pulse({' '.join(_clock_pulse(run, first_rise))})", f"Rclk clk_source clk {CLOCK_OHMS}"]
+
+
+def _clock_pulse(run, first_rise):
     half = run.period / 2
-    return [f"Vclk clk_source 0 pulse(0 {run.vdd} {first_rise - EDGE / 2:g} {EDGE:g} {EDGE:g} {half - EDGE:g} {run.period:g})",
-            f"Rclk clk_source clk {CLOCK_OHMS}"]
+    return [f"{value:g}" for value in (0, run.vdd, first_rise - EDGE / 2, EDGE, EDGE, half - EDGE, run.period)]
+
+
+def set_supply(session, run, first_rise=None):
+    """The supply and the clock's high level moved to run.vdd before a new transient; the logic lines follow their users."""
+    session.command(f"alter vvdd dc={run.vdd:g}")
+    pulse = _clock_pulse(run, run.period / 2 if first_rise is None else first_rise)
+    session.command(f"alter @vclk[pulse] = [ {' '.join(pulse)} ]")
 
 
 def input_source(first, lead, tail):

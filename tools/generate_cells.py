@@ -85,11 +85,57 @@ def core():
     return lines + [".ends nevka_core"]
 
 
+def subcircuits(text):
+    """Subcircuit bodies by name, each a list of lines with continuations joined."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            found[name] = [line]
+        elif name and line.startswith("+") and found[name]:
+            found[name][-1] += " " + line[1:].strip()
+        elif name:
+            found[name].append(line)
+            if words[:1] == [".ends"]:
+                name = None
+    return found
+
+
+def lvs_netlist(top, generated, library=Path("cells")):
+    """The top cell and every subcircuit under it, without the estimated wire loads."""
+    bodies = {}
+    for path in sorted(library.glob("*.spice")):
+        bodies.update(subcircuits(path.read_text()))
+    for lines in generated.values():
+        bodies.update(subcircuits("\n".join(lines)))
+    order, pending = [], [top]
+    while pending:
+        name = pending.pop(0)
+        if name in order:
+            continue
+        order.append(name)
+        for line in bodies[name]:
+            words = line.split("$")[0].split()
+            if words and words[0][0] in "xX" and words[-1] in bodies:
+                pending.append(words[-1])
+    lines = [f"* {top} for LVS, written by tools/generate_cells.py: the cells' estimated wire loads (Cw) are left out"]
+    for name in reversed(order):
+        kept = [line for line in bodies[name] if not line.split() or not line.split()[0].lower().startswith("cw")]
+        lines += [""] + kept
+    return lines
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, lines in (("nevka_encoder", encoder()), ("nevka_slice", slice_cell()), ("nevka_core", core())):
+    generated = {"nevka_encoder": encoder(), "nevka_slice": slice_cell(), "nevka_core": core()}
+    for name, lines in generated.items():
         (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
+    lvs = folder.parent / "lvs"
+    lvs.mkdir(parents=True, exist_ok=True)
+    for top in sys.argv[2:] or ["nevka_slice"]:
+        (lvs / f"{top}.spice").write_text("\n".join(lvs_netlist(top, generated)) + "\n")
 
 
 if __name__ == "__main__":

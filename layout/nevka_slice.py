@@ -1,0 +1,821 @@
+"""Draws the four-comparator slice of the Nevka flash converter with klayout.db.
+
+Devices are drawn in rows of diffusion strips. Source and drain contacts rise on metal 1 to the channel above
+their row, gate contacts fall to the channel below, and every net in a channel has a metal 2 track of its own.
+Port and rail tracks meet a metal 3 trunk at the right of the block, inner nets a trunk among their own stubs, and
+the amplifier outputs a metal 1 strap at the left. The two trim banks stand beside the straps as one mirrored
+array of unit capacitors, with their inverters in small blocks below and above it. The slice joins the blocks with
+metal 4 lines across the trunks.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13), "met3_label": (70, 5), "met4_label": (71, 5),
+}
+
+# strip geometry, nm
+CONTACT = 170
+GATE_GAP = 120
+DIFF_END = 60
+TRACK_PITCH = 600
+TRACK_WIDTH = 300
+SECTION_GAP = 700
+TRUNK_PITCH = 800
+TRUNK_WIDTH = 400
+INNER_PITCH = 1600
+TAP_EVERY = 12000
+IMPLANT_GAP = 400
+CAP_AREA = 11000
+
+
+class Drawing:
+    def __init__(self, layout, cell, placement=None):
+        self.layout, self.cell = layout, cell
+        self.placement = placement or db.Trans()
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(int(left), int(bottom), int(right), int(top)).transformed(self.placement))
+
+    def moved(self, placement):
+        return Drawing(self.layout, self.cell, placement)
+
+    def square(self, layer, x, y, size):
+        half = size // 2
+        self.box(layer, x - half, y - half, x - half + size, y - half + size)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(int(x), int(y)))))
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 150)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 200)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 200)
+
+
+# row elements
+
+class Strip:
+    """One diffusion strip: contact columns and gates in turn, starting and ending on a column."""
+
+    def __init__(self, kind, width, items, lvt=False):
+        self.kind, self.width, self.items, self.lvt = kind, width, items, lvt
+
+    @property
+    def length(self):
+        gates = self.items[1::2]
+        return 2 * DIFF_END + CONTACT * (len(gates) + 1) + sum(2 * GATE_GAP + length for _, length in gates)
+
+    def draw(self, drawing, x0, y0, stubs):
+        width = self.width
+        drawing.box("diff", x0, y0, x0 + self.length, y0 + width)
+        x = x0 + DIFF_END
+        for index, item in enumerate(self.items):
+            if index % 2 == 0:
+                centre = x + CONTACT // 2
+                contact_column(drawing, centre, y0, width)
+                stubs.append(("up", item, centre, y0 + 100))
+                x += CONTACT + GATE_GAP
+            else:
+                net, length = item
+                centre = x + length // 2
+                drawing.box("poly", x, y0 - 210, x + length, y0 + width + 130)
+                pad = max(length, 270)
+                drawing.box("poly", centre - pad // 2, y0 - 540, centre + (pad - pad // 2), y0 - 210)
+                drawing.box("licon", centre - 85, y0 - 460, centre + 85, y0 - 290)
+                drawing.box("li", centre - 85, y0 - 540, centre + 85, y0 - 210)
+                drawing.box("mcon", centre - 85, y0 - 460, centre + 85, y0 - 290)
+                drawing.box("met1", centre - 130, y0 - 520, centre + 130, y0 - 230)
+                stubs.append(("down", net, centre, y0 - 230))
+                x += length + GATE_GAP
+
+
+def contact_column(drawing, centre, y0, height, enclosure=60):
+    count = max(1, (height - 2 * enclosure - CONTACT) // 340 + 1)
+    first = y0 + (height - (count - 1) * 340 - CONTACT) // 2
+    for k in range(count):
+        drawing.box("licon", centre - 85, first + 340 * k, centre + 85, first + 340 * k + CONTACT)
+    li_bottom, li_top = first - 80, first + 340 * (count - 1) + CONTACT + 80
+    drawing.box("li", centre - 85, li_bottom, centre + 85, li_top)
+    vias = max(1, (li_top - li_bottom - CONTACT) // 360 + 1)
+    start = li_bottom + (li_top - li_bottom - (vias - 1) * 360 - CONTACT) // 2
+    for k in range(vias):
+        drawing.box("mcon", centre - 85, start + 360 * k, centre + 85, start + 360 * k + CONTACT)
+    drawing.box("met1", centre - 130, start - 60, centre + 130, start + 360 * (vias - 1) + CONTACT + 60)
+
+
+class Tap:
+    length = 410
+
+    def __init__(self, net, height):
+        self.net, self.width = net, max(height, 410)
+
+    def draw(self, drawing, x0, y0, stubs):
+        drawing.box("tap", x0, y0, x0 + self.length, y0 + self.width)
+        centre = x0 + self.length // 2
+        contact_column(drawing, centre, y0, self.width, enclosure=120)
+        stubs.append(("up", self.net, centre, y0 + 100))
+
+
+class Gap:
+    """Empty room in a row, where one implant run ends and the next begins."""
+
+    width = 0
+
+    def __init__(self, length):
+        self.length = length
+
+    def draw(self, drawing, x0, y0, stubs):
+        pass
+
+
+class Resistor:
+    """res_high_po_5p73, body upright; the lower head joins the channel below, the upper head the one above."""
+
+    width_x = 5730
+    head = 2080
+
+    def __init__(self, low_net, high_net, length):
+        self.low_net, self.high_net, self.body = low_net, high_net, length
+
+    @property
+    def length(self):
+        return self.width_x + 1230
+
+    @property
+    def width(self):
+        return 2 * self.head + self.body
+
+    def draw(self, drawing, x0, y0, stubs):
+        top = y0 + self.width
+        right = x0 + self.width_x
+        drawing.box("poly", x0, y0, right, top)
+        drawing.box("polyres", x0, y0 + self.head, right, y0 + self.head + self.body)
+        drawing.box("rpm", x0 - 200, y0 - 200, right + 200, top + 200)
+        drawing.box("psdm", x0 - 110, y0 - 110, right + 110, top + 110)
+        drawing.box("npc", x0 - 95, y0 - 95, right + 95, top + 95)
+        for bottom, net, direction in ((y0 + 80, self.low_net, "down"), (top - 2080, self.high_net, "up")):
+            for k in range(8):
+                drawing.box("licon", x0 + 285 + 710 * k, bottom, x0 + 475 + 710 * k, bottom + 2000)
+            drawing.box("li", x0, bottom - 80, right, bottom + 2080)
+            for row in range(6):
+                for column in range(16):
+                    left, low = x0 + 80 + 360 * column, bottom + 20 + 360 * row
+                    drawing.box("mcon", left, low, left + 170, low + 170)
+            drawing.box("met1", x0 + 20, bottom - 40, right - 20, bottom + 2040)
+            if direction == "down":
+                stubs.append(("down", net, x0 + self.width_x // 2, bottom - 40))
+            else:
+                stubs.append(("up", net, x0 + self.width_x // 2, bottom + 1900))
+
+
+class Row:
+    def __init__(self, kind, elements, lvt=False, taps=True):
+        self.kind, self.elements, self.lvt, self.taps = kind, elements, lvt, taps
+
+
+def block(drawing, rows, exported, order=(), top_margin=0, straps=None, local=False):
+    """Places the rows upward from y = 0 and wires them. Returns the trunk x of every trunk net, the top, the right
+    edge, the row bases and the track heights of every net. Nets in straps get no trunk: their tracks run left to a
+    metal 1 strap at the given x instead. With local set, an inner net's trunk stands among its own stubs rather
+    than at the right."""
+    straps = straps or {}
+    placed = []
+    for row in rows:
+        height = max(element.width for element in row.elements)
+        items, x, run = [], 0, 0
+        tap_net = "VSS" if row.kind == "n" else "VDD"
+
+        def add_tap():
+            nonlocal x
+            items.append((x, Tap(tap_net, height)))
+            x += Tap.length + 2 * IMPLANT_GAP
+
+        if row.taps:
+            add_tap()
+        for element in row.elements:
+            if row.taps and run > TAP_EVERY:
+                x += 2 * IMPLANT_GAP - 270
+                add_tap()
+                run = 0
+            items.append((x, element))
+            x += element.length + 270
+            run += element.length + 270
+        if row.taps:
+            x += 2 * IMPLANT_GAP - 270
+            add_tap()
+        placed.append((row, height, items))
+
+    # channel sections: tracks for the row below (up) and the row above (down)
+    sections = []
+    y = 0
+    row_base = []
+    stubs_by_row = []
+    for index, (row, height, items) in enumerate(placed):
+        stubs = []
+        for x, element in items:
+            element_stubs = []
+            element.draw(Recorder(), x, 0, element_stubs)
+            stubs.append(element_stubs)
+        stubs_by_row.append([stub for group in stubs for stub in group])
+    # lay out vertically
+    below_nets = []
+    bases = []
+    channel_tracks = []  # list of (direction, row index, net -> y)
+    y = 0
+    for index, (row, height, items) in enumerate(placed):
+        up_nets = ordered({net for direction, net, _, _ in stubs_by_row[index - 1] if direction == "up"},
+                          "bottom") if index else []
+        down_nets = ordered({net for direction, net, _, _ in stubs_by_row[index] if direction == "down"}, "top")
+        lower = {}
+        for net in up_nets:
+            y += TRACK_PITCH
+            if net:
+                lower[net] = y
+        if up_nets:
+            y += SECTION_GAP - TRACK_PITCH
+        upper = {}
+        for net in down_nets:
+            y += TRACK_PITCH
+            if net:
+                upper[net] = y
+        y += 900
+        channel_tracks.append((lower, upper))
+        bases.append(y)
+        y += height + 130 + 400
+    last_up = ordered({net for direction, net, _, _ in stubs_by_row[-1] if direction == "up"}, "bottom")
+    final = {}
+    for net in last_up:
+        y += TRACK_PITCH
+        if net:
+            final[net] = y
+    top = y + 600 + top_margin
+
+    # draw rows and stubs
+    right_edge = 0
+    tracks = {}  # (channel, net, y) -> [x...]
+    for index, (row, height, items) in enumerate(placed):
+        base = bases[index]
+        stubs = []
+        for x, element in items:
+            element.draw(drawing, x, base, stubs)
+            right_edge = max(right_edge, x + element.length)
+        implants(drawing, row, height, items, base)
+        if row.kind != "r":
+            drawing.box("npc", items[0][0], base - 560, items[-1][0] + items[-1][1].length, base - 190)
+        lower_here = channel_tracks[index][1]
+        upper_here = channel_tracks[index + 1][0] if index + 1 < len(placed) else final
+        for direction, net, sx, sy in stubs:
+            if direction == "down":
+                ty = lower_here[net]
+                drawing.box("met1", sx - 130, ty - 160, sx + 130, sy)
+            else:
+                ty = upper_here[net]
+                drawing.box("met1", sx - 130, sy, sx + 130, ty + 160)
+            drawing.via1(sx, ty)
+            tracks.setdefault((ty, net), []).append(sx)
+
+    # one well for every run of p rows
+    index = 0
+    while index < len(placed):
+        if placed[index][0].kind != "p":
+            index += 1
+            continue
+        last = index
+        while last + 1 < len(placed) and placed[last + 1][0].kind == "p":
+            last += 1
+        left = min(items[0][0] for _, _, items in placed[index:last + 1])
+        right = max(items[-1][0] + items[-1][1].length for _, _, items in placed[index:last + 1])
+        drawing.box("nwell", left - 400, bases[index] - 1300, right + 400, bases[last] + placed[last][1] + 1300)
+        index = last + 1
+
+    # trunks
+    sections_of = {}
+    for (ty, net), xs in tracks.items():
+        sections_of.setdefault(net, []).append(ty)
+    trunk_nets = [net for net in order if net in sections_of or net in exported]
+    trunk_nets += [net for net in ordered({net for net in sections_of if (len(sections_of[net]) > 1 or net in exported)
+                                           and net not in trunk_nets and net not in straps
+                                           and not (local and net not in exported)}) if net]
+    trunk_left = right_edge + 1500
+    trunk_x = {net: trunk_left + TRUNK_PITCH * k for k, net in enumerate(trunk_nets)}
+
+    # inner trunks at the middle of their stubs, a pitch apart
+    inner = {}
+    if local:
+        stubs_of = {}
+        for (ty, net), xs in tracks.items():
+            stubs_of.setdefault(net, []).extend(xs)
+        wanted = sorted((sorted(xs)[len(xs) // 2], net) for net, xs in stubs_of.items()
+                        if net and net not in exported and net not in straps and len(sections_of[net]) > 1)
+        last = -INNER_PITCH
+        for x, net in wanted:
+            last = max(x, last + INNER_PITCH)
+            inner[net] = last
+    for (ty, net), xs in tracks.items():
+        left, right = min(xs) - 160, max(xs) + 160
+        if net in trunk_x:
+            right = trunk_x[net] + 185
+            drawing.via2(trunk_x[net], ty)
+        if net in straps:
+            left = straps[net] - 160
+            drawing.via1(straps[net], ty)
+        if net in inner:
+            left, right = min(left, inner[net] - 185), max(right, inner[net] + 185)
+            drawing.via2(inner[net], ty)
+        drawing.box("met2", left, ty - TRACK_WIDTH // 2, right, ty + TRACK_WIDTH // 2)
+    for net, x in inner.items():
+        ys = sections_of[net]
+        drawing.box("met3", x - TRUNK_WIDTH // 2, min(ys) - 200, x + TRUNK_WIDTH // 2, max(ys) + 200)
+    for net, x in trunk_x.items():
+        ys = sections_of.get(net, [])
+        low = 0 if net in exported else min(ys) - 200
+        high = top if net in exported else max(ys) + 200
+        drawing.box("met3", x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high)
+    return {**trunk_x, **inner}, top, trunk_left + TRUNK_PITCH * len(trunk_nets), bases, sections_of
+
+
+class Recorder:
+    def box(self, *args):
+        pass
+
+    def square(self, *args):
+        pass
+
+
+# the two sides of every differential node, kept apart in channels and among trunks
+FIRST_SIDE = {"outp", "inp", "setn", "setb", "T", "supp", "muxp"}
+SECOND_SIDE = {"outn", "inn", "resn", "resetb", "TB", "supn", "muxn"}
+
+
+# nets whose load sets the decision time, given the tracks nearest their rows
+FAST = {"outp", "outn", "setn", "resn", "setb", "resetb", "T", "TB", "supp", "supn", "tail", "setmid", "resmid"}
+
+
+def ordered(nets, near=None):
+    """Tracks of a channel from the bottom: one side of each pair, the quiet nets, then the other side. With near
+    set to the row's side (bottom or top), the fast nets come first on that side."""
+    if near:
+        fast = ordered({net for net in nets if net in FAST})
+        slow = ordered({net for net in nets if net not in FAST})
+        groups = [group for group in ((fast, slow) if near == "bottom" else (slow, fast)) if group]
+        return groups[0] + [None] + groups[1] if len(groups) == 2 else (groups[0] if groups else [])
+    firsts = sorted(net for net in nets if net in FIRST_SIDE)
+    seconds = sorted(net for net in nets if net in SECOND_SIDE)
+    middle = sorted(net for net in nets if net not in FIRST_SIDE and net not in SECOND_SIDE)
+    groups = [group for group in (firsts, middle, seconds) if group]
+    tracks = []
+    for group in groups:
+        if tracks:
+            tracks.append(None)
+        tracks += group
+    return tracks
+
+
+def implants(drawing, row, height, items, base):
+    if row.kind == "r":
+        return
+    device_implant = "nsdm" if row.kind == "n" else "psdm"
+    tap_implant = "psdm" if row.kind == "n" else "nsdm"
+    runs, current = [], []
+    for x, element in items:
+        if isinstance(element, (Tap, Gap)):
+            if isinstance(element, Tap):
+                drawing.box(tap_implant, x - 125, base - 125, x + element.length + 125, base + element.width + 125)
+            if current:
+                runs.append(current)
+                current = []
+        else:
+            current.append((x, element))
+    if current:
+        runs.append(current)
+    for run in runs:
+        left = run[0][0]
+        right = run[-1][0] + run[-1][1].length
+        drawing.box(device_implant, left - 125, base - 125, right + 125, base + height + 125)
+        if row.lvt and all(element.lvt for _, element in run):
+            drawing.box("lvtn", left - 180, base - 180, right + 180, base + height + 180)
+
+
+# cells
+
+# trim banks: both banks in one array of unit capacitors, the outp bank in bands 0 and 2 and the outn bank in
+# bands 1 and 3, so the array is its own mirror image with outp and outn exchanged
+UNIT_LENGTH = 200
+UNIT_PITCH = CONTACT + 2 * GATE_GAP + UNIT_LENGTH
+BAND_GATES = 8
+BAND_LENGTH = 2 * DIFF_END + (BAND_GATES + 1) * CONTACT + BAND_GATES * (2 * GATE_GAP + UNIT_LENGTH)
+BAND_GAP = 600
+BANDS = 4
+BANK_WIDTH = BANDS * BAND_LENGTH + (BANDS - 1) * BAND_GAP
+BANK_ROW = 1300
+PAD_Y = -1450
+STRAP_Y = {"outn": -850, "outp": -2050}
+BIT_LINE_PITCH = 600
+DRIVE_FINGER = 3360
+
+
+def bank_rows():
+    """Bit and gates of every row from the straps outward, as {band: first and last gate}."""
+    full = {band: (0, BAND_GATES - 1) for band in range(BANDS)}
+    rows = [(bit, full) for bit in (6, 6, 6, 6, 5, 5, 4)]
+    for bit, count in ((3, 8), (2, 4), (1, 2), (0, 1)):
+        rows.append((bit, {2: (0, count - 1), 1: (BAND_GATES - count, BAND_GATES - 1)}))
+    return rows
+
+
+def band_side(band):
+    return "outp" if band % 2 == 0 else "outn"
+
+
+def band_left(band):
+    return band * (BAND_LENGTH + BAND_GAP)
+
+
+def unit_contact(band, k):
+    return band_left(band) + DIFF_END + CONTACT // 2 + k * UNIT_PITCH
+
+
+def unit_gate(band, k):
+    return band_left(band) + DIFF_END + CONTACT + GATE_GAP + k * UNIT_PITCH
+
+
+def bit_line_x(side, bit):
+    offset = 1600 + BIT_LINE_PITCH * (6 - bit)
+    return -offset if side == "outp" else BANK_WIDTH + offset
+
+
+TAP_LINE_X = {"outp": -795, "outn": BANK_WIDTH + 795}
+
+
+def via_stack(drawing, x, y):
+    drawing.via1(x, y)
+    drawing.square("met2", x, y, 400)
+    drawing.via2(x, y)
+
+
+def trim_array(drawing, strap_span, drive_reach, ground_reach):
+    """Draws both banks in their own frame: straps below y = 0, rows upward, outp drives to the left, outn drives
+    to the right. strap_span is the x range of the straps; drive_reach and ground_reach give the y at which each
+    bit line and each tap line meets its trunk."""
+    rows = bank_rows()
+    column_top = {}
+    for index, (bit, bands) in enumerate(rows):
+        for band, (first, last) in bands.items():
+            for k in range(first, last + 1):
+                column_top[band, k] = index
+
+    # unit strips and their drive lines
+    line_ends = {}
+    for index, (bit, bands) in enumerate(rows):
+        y0 = index * BANK_ROW
+        for band, (first, last) in bands.items():
+            side = band_side(band)
+            drawing.box("diff", unit_contact(band, first) - CONTACT // 2 - DIFF_END, y0,
+                        unit_contact(band, last + 1) + CONTACT // 2 + DIFF_END, y0 + 420)
+            for k in range(first, last + 2):
+                x = unit_contact(band, k)
+                drawing.box("licon", x - 85, y0 + 125, x + 85, y0 + 295)
+                if side == "outp":
+                    drawing.box("li", x - 85, y0 + 45, x + 85, y0 + 770)
+                else:
+                    drawing.box("li", x - 85, y0 - 350, x + 85, y0 + 375)
+                ends = line_ends.setdefault((index, side), [x, x])
+                ends[0], ends[1] = min(ends[0], x), max(ends[1], x)
+        for side in ("outp", "outn"):
+            start, stop = line_ends[index, side]
+            x = bit_line_x(side, bit)
+            low, high = (y0 + 600, y0 + 770) if side == "outp" else (y0 - 350, y0 - 180)
+            if side == "outp":
+                drawing.box("li", x - 85, low, stop + 85, high)
+            else:
+                drawing.box("li", start - 85, low, x + 85, high)
+            drawing.box("mcon", x - 85, low, x + 85, high)
+
+    # bit lines to the drive trunks
+    for side in ("outp", "outn"):
+        for bit in range(7):
+            x = bit_line_x(side, bit)
+            levels = [index * BANK_ROW + (685 if side == "outp" else -265) for index, (row_bit, _) in enumerate(rows)
+                      if row_bit == bit]
+            reach = drive_reach[side][bit]
+            drawing.box("met1", x - 130, min(levels + [reach]) - 200, x + 130, max(levels + [reach]) + 200)
+            via_stack(drawing, x, reach)
+
+    # gate columns, their contacts and the two straps
+    for (band, k), top_index in column_top.items():
+        left = unit_gate(band, k)
+        centre = left + UNIT_LENGTH // 2
+        drawing.box("poly", left, PAD_Y - 165, left + UNIT_LENGTH, top_index * BANK_ROW + 420 + 130)
+        drawing.box("poly", centre - 135, PAD_Y - 165, centre + 135, PAD_Y + 165)
+        drawing.box("licon", centre - 85, PAD_Y - 85, centre + 85, PAD_Y + 85)
+        strap = STRAP_Y[band_side(band)]
+        drawing.box("li", centre - 85, min(PAD_Y - 165, strap - 85), centre + 85, max(PAD_Y + 165, strap + 85))
+        drawing.box("mcon", centre - 85, strap - 85, centre + 85, strap + 85)
+    drawing.box("npc", 0, PAD_Y - 185, BANK_WIDTH, PAD_Y + 185)
+    for side, y in STRAP_Y.items():
+        drawing.box("met1", strap_span[0], y - 150, strap_span[1], y + 150)
+
+    # substrate taps at both ends of every row, tied to the ground trunk
+    for side, x in TAP_LINE_X.items():
+        for index in range(len(rows)):
+            y0 = index * BANK_ROW
+            drawing.box("tap", x - 205, y0, x + 205, y0 + 420)
+            drawing.box("psdm", x - 330, y0 - 125, x + 330, y0 + 545)
+            drawing.box("licon", x - 85, y0 + 125, x + 85, y0 + 295)
+            drawing.box("li", x - 85, y0 + 45, x + 85, y0 + 375)
+            drawing.box("mcon", x - 85, y0 + 125, x + 85, y0 + 295)
+        reach = ground_reach
+        drawing.box("met1", x - 130, min(0, reach - 200), x + 130, max((len(rows) - 1) * BANK_ROW + 420, reach + 200))
+        via_stack(drawing, x, reach)
+    drawing.box("nsdm", -125, -125, BANK_WIDTH + 125, (len(rows) - 1) * BANK_ROW + 545)
+    return len(rows) * BANK_ROW
+
+
+def drive_strips(kind, drain, gate, source, total):
+    """One bank inverter half: total width in nm as fingers of at most DRIVE_FINGER."""
+    width = min(total, DRIVE_FINGER)
+    return fingers(kind, width, drain, gate, source, 150, total // width)
+
+
+def drive_block(drawing, side):
+    """The inverters that drive one bank, and for the outn bank the trim complements, as two rows with trunks."""
+    rows = []
+    for kind, rail in (("n", "VSS"), ("p", "VDD")):
+        strips = []
+        gate = "TRIM" if side == "outp" else "trimb"
+        if side == "outn":
+            strips += [Strip(kind, 420 if kind == "n" else 840, [rail, (f"TRIM{bit}", 150), f"trimb{bit}"])
+                       for bit in range(7)]
+        for bit in range(7):
+            strips += drive_strips(kind, f"{side}_drive{bit}", f"{gate}{bit}", rail, 420 << bit)
+        rows.append(Row(kind, strips))
+    drives = [f"{side}_drive{bit}" for bit in range(7)]
+    trims = [f"TRIM{bit}" for bit in range(7)]
+    complements = [f"trimb{bit}" for bit in range(7)] if side == "outn" else []
+    order = complements + trims + drives + ["VSS", "VDD"]
+    exported = trims + ["VSS", "VDD"]
+    trunk_x, top, right, _, tracks = block(drawing, rows, exported, order)
+    return trunk_x, top, tracks, order
+
+
+def comparator(layout):
+    cell = layout.create_cell("nevka_comparator")
+    drawing = Drawing(layout, cell)
+    rows = []
+
+    # static n devices: latch reset and cross-coupled pair, output inverters, set-reset latch, test-mode inverter
+    rows.append(Row("n", [Strip("n", 420, ["setn", ("outp", 600), "VSS", ("outn", 600), "resn"]),
+                          Strip("n", 500, ["setn", ("resn", 150), "VSS", ("setn", 150), "resn"]),
+                          Strip("n", 420, ["setb", ("setn", 150), "VSS", ("resn", 150), "resetb"]),
+                          Strip("n", 1000, ["T", ("setb", 150), "setmid", ("TB", 150), "VSS", ("T", 150), "resmid", ("resetb", 150), "TB"])]))
+
+    # p devices of the latch beside its lvt input pair, so that the sources between them stay short
+    latch_a = ["supp", ("resn", 150), "setn"]
+    latch_b = ["supn", ("setn", 150), "resn"]
+    rows.append(Row("p", [Strip("p", 750, latch_a), Strip("p", 750, latch_b), Strip("p", 750, latch_b[::-1]),
+                          Strip("p", 750, latch_a[::-1]),
+                          Strip("p", 840, ["setb", ("setn", 150), "VDD", ("resn", 150), "resetb"]),
+                          Strip("p", 1000, ["T", ("setb", 150), "VDD", ("TB", 150), "T"]),
+                          Strip("p", 1000, ["TB", ("resetb", 150), "VDD", ("T", 150), "TB"]),
+                          Gap(800),
+                          Strip("p", 1000, ["supp", ("outp", 350), "VDD", ("outn", 350), "supn", ("outn", 350), "VDD",
+                                            ("outp", 350), "supp"], lvt=True)], lvt=True))
+
+    # precharge, test-mode inverter and the sampler's lvt p gates
+    rows.append(Row("p", [Strip("p", 1500, ["outp", ("PHE", 150), "VDD", ("PHE", 150), "outn"]),
+                          Strip("p", 840, ["tmb", ("TM", 150), "VDD"]), Gap(800)]
+                    + fingers("p", 3000, "muxp", "TM", "VIN", 350, 6)
+                    + fingers("p", 3000, "muxp", "tmb", "REF", 350, 6)
+                    + fingers("p", 3000, "muxn", "VDD", "VIN", 350, 6)
+                    + fingers("p", 3000, "muxn", "VSS", "REF", 350, 6)
+                    + fingers("p", 3000, "inp", "PHSB", "muxp", 350, 4)
+                    + fingers("p", 3000, "inn", "PHSB", "muxn", 350, 4), lvt=True))
+
+    # lvt n: amplifier input pair (ABBA) and the sampler's n gates
+    rows.append(Row("n", [Strip("n", 4000, ["outp", ("inp", 150), "tail", ("inn", 150), "outn", ("inn", 150), "tail",
+                                            ("inp", 150), "outp"], lvt=True)]
+                    + fingers("n", 2500, "muxp", "tmb", "VIN", 150, 4)
+                    + fingers("n", 2500, "muxp", "TM", "REF", 150, 4)
+                    + fingers("n", 2500, "muxn", "VSS", "VIN", 150, 4)
+                    + fingers("n", 2500, "muxn", "VDD", "REF", 150, 4)
+                    + fingers("n", 3000, "inp", "PHS", "muxp", 150, 2)
+                    + fingers("n", 3000, "inn", "PHS", "muxn", 150, 2), lvt=True))
+
+    # tail right above the input pair, test-mode inverter
+    rows.append(Row("n", [Strip("n", 3000, ["tail", ("PHE", 150), "VSS"]), Strip("n", 420, ["tmb", ("TM", 150), "VSS"])]))
+
+    exported = ["VIN", "REF", "PHS", "PHSB", "PHE", "TM", "VDD", "VSS", "inp", "inn"]
+    order = ["VSS", "inp", "VDD", "inn", "TM"]
+    # the amplifier outputs leave every row on the left, where the banks' straps run upright
+    straps = {"outp": -1000, "outn": -2200}
+    trunk_x, top, right, bases, tracks = block(drawing, rows, exported, order, top_margin=CAP_AREA, straps=straps,
+                                               local=True)
+    hold_capacitors(drawing, trunk_x, top - CAP_AREA + 2000)
+
+    # banks, turned so that their straps run upright beside the rows
+    levels = tracks["outp"] + tracks["outn"]
+    bank_x = straps["outp"] + STRAP_Y["outp"]
+    bank_y = ((min(levels) + max(levels)) // 2 - BANK_WIDTH // 2) // 10 * 10
+    rows_height = len(bank_rows()) * BANK_ROW
+    first_trunk = bank_x - rows_height + 400
+    low = min(min(levels), bank_y + unit_gate(0, 0)) - 300
+    high = max(max(levels), bank_y + unit_gate(BANDS - 1, BAND_GATES - 1) + UNIT_LENGTH) + 300
+
+    # drive blocks below (outp bank) and above (outn bank); their trim, ground and supply trunks line up
+    drive_x = {}
+    drive_top = {}
+    placements = {}
+    for side in ("outp", "outn"):
+        scratch = db.Layout()
+        x_probe, top_probe, tracks_probe, order_probe = drive_block(Drawing(scratch, scratch.create_cell("probe")), side)
+        trunk_first = x_probe[order_probe[7 if side == "outn" else 0]]
+        dx = first_trunk - trunk_first
+        if side == "outp":
+            dy = bank_y + bit_line_x("outp", 0) - 1200 - top_probe
+        else:
+            dy = bank_y + bit_line_x("outn", 0) + 1200
+        placements[side] = (dx, dy, top_probe, tracks_probe)
+        drive_x[side] = {net: dx + x for net, x in x_probe.items()}
+        drive_top[side] = dy + top_probe
+        drive_block(drawing.moved(db.Trans(dx, dy)), side)
+
+    # bank trunk reach, in the bank's own frame (x along the straps, y away from them)
+    def reach(x):
+        return bank_x - x
+
+    drive_reach = {side: {bit: reach(drive_x[side][f"{side}_drive{bit}"]) for bit in range(7)} for side in ("outp", "outn")}
+    bank = drawing.moved(db.Trans(1, False, bank_x, bank_y))
+    trim_array(bank, (low - bank_y, high - bank_y), drive_reach, reach(drive_x["outp"]["VSS"]))
+
+    # drive trunks up and down to the bit lines, trim and rail trunks joined across the banks
+    for side in ("outp", "outn"):
+        dx, dy, block_top, block_tracks = placements[side]
+        for bit in range(7):
+            net = f"{side}_drive{bit}"
+            x = drive_x[side][net]
+            y = bank_y + bit_line_x(side, bit)
+            if side == "outp":
+                drawing.box("met3", x - TRUNK_WIDTH // 2, dy + max(block_tracks[net]), x + TRUNK_WIDTH // 2, y + 200)
+            else:
+                drawing.box("met3", x - TRUNK_WIDTH // 2, y - 200, x + TRUNK_WIDTH // 2, dy + min(block_tracks[net]))
+    joined = [f"TRIM{bit}" for bit in range(7)] + ["VSS", "VDD"]
+    for net in joined:
+        x = drive_x["outp"][net]
+        assert x == drive_x["outn"][net]
+        drawing.box("met3", x - TRUNK_WIDTH // 2, min(0, drive_top["outp"] - 1000), x + TRUNK_WIDTH // 2,
+                    placements["outn"][1] + 1000)
+
+    ports = dict(trunk_x)
+    port_y = {net: top - 500 for net in trunk_x}
+    port_y["T"] = (min(tracks["T"]) + max(tracks["T"])) // 2
+    for bit in range(7):
+        ports[f"TRIM{bit}"] = drive_x["outn"][f"TRIM{bit}"]
+        port_y[f"TRIM{bit}"] = drive_top["outn"] - 500
+    rails = {"VSS": [trunk_x["VSS"], drive_x["outp"]["VSS"]], "VDD": [trunk_x["VDD"], drive_x["outp"]["VDD"]]}
+    return cell, ports, port_y, rails
+
+
+def hold_capacitors(drawing, trunk_x, bottom):
+    """Both hold capacitors as two halves each, in the order inp inn inn inp, on one grounded metal 3 plate."""
+    width, height, space = 2500, 5000, 1500
+    left = 1000
+    drawing.box("met3", left - 200, bottom - 200, trunk_x["VSS"] + TRUNK_WIDTH // 2, bottom + height + 200)
+    line_y = {"inp": bottom + height + 1200, "inn": bottom - 1200}
+    for k, net in enumerate(["inp", "inn", "inn", "inp"]):
+        x = left + k * (width + space)
+        drawing.box("capm", x, bottom, x + width, bottom + height)
+        drawing.box("met4", x + 195, bottom + 195, x + width - 195, bottom + height - 195)
+        vx = x + 300
+        while vx + 200 <= x + width - 300:
+            vy = bottom + 300
+            while vy + 200 <= bottom + height - 300:
+                drawing.box("via3", vx, vy, vx + 200, vy + 200)
+                vy += 400
+            vx += 400
+        centre = x + width // 2
+        if net == "inp":
+            drawing.box("met4", centre - 500, bottom + height - 500, centre + 500, line_y[net] + 300)
+        else:
+            drawing.box("met4", centre - 500, line_y[net] - 300, centre + 500, bottom + 500)
+    for net, y in line_y.items():
+        drawing.box("met4", left + width // 2 - 500, y - 300, trunk_x[net] + 300, y + 300)
+        drawing.via3(trunk_x[net], y)
+
+
+def fingers(kind, width, drain, gate, source, length, count):
+    """A device of count fingers, drains and sources alternating, as one strip."""
+    items = [source]
+    for k in range(count):
+        items += [(gate, length), drain if k % 2 == 0 else source]
+    return [Strip(kind, width, items, lvt=True)]
+
+
+COMPARATOR_PORTS = ["VIN", "REF", "PHS", "PHSB", "PHE", "TM", "T", "VDD", "VSS"] + [f"TRIM{bit}" for bit in range(7)]
+
+
+def ladder(layout):
+    cell = layout.create_cell("nevka_ladder4")
+    drawing = Drawing(layout, cell)
+    ends = ["VLO", "TAP1", "TAP2", "TAP3", "VHI"]
+    rows = [Row("r", [Resistor(ends[k], ends[k + 1], 750) for k in range(4)], taps=False)]
+    # each tap capacitor is 60 fingers of 5 um by 4 um, in three rows of four strips with taps between them
+    for tap in ends[1:]:
+        for _ in range(3):
+            strips = []
+            for _ in range(4):
+                items = ["VSS"]
+                for _ in range(5):
+                    items += [(tap, 4000), "VSS"]
+                strips.append(Strip("n", 5000, items))
+            rows.append(Row("n", strips))
+    trunk_x, top, right, _, _ = block(drawing, rows, ["VLO", "VHI", "TAP1", "TAP2", "TAP3", "VSS"], ["VSS"])
+    return cell, trunk_x, top, right
+
+
+SLICE_BUSES = ["VSS", "VDD", "VIN", "TM", "PHS", "PHSB", "PHE", "PHS4", "PHSB4", "PHE4", "TAP1", "TAP2", "TAP3", "VHI"]
+
+
+def slice_cell(layout):
+    ladder_cell, ladder_x, ladder_top, ladder_right = ladder(layout)
+    comparator_cell, comparator_x, port_y, rails = comparator(layout)
+    cell = layout.create_cell("nevka_slice")
+    drawing = Drawing(layout, cell)
+    cell.insert(db.CellInstArray(ladder_cell.cell_index(), db.Trans(0, 0)))
+    outline = comparator_cell.bbox()
+    pitch = outline.width() + 3000
+    origins = [ladder_right + 3000 - outline.left + place * pitch for place in range(4)]
+    for origin in origins:
+        cell.insert(db.CellInstArray(comparator_cell.cell_index(), db.Trans(origin, 0)))
+
+    # metal 4 lines across the trunks
+    joins = {net: [] for net in SLICE_BUSES}
+    for net in ("VSS", "TAP1", "TAP2", "TAP3", "VHI"):
+        joins[net].append(ladder_x[net])
+    references = ["TAP1", "TAP2", "TAP3", "VHI"]
+    for place, origin in enumerate(origins):
+        for net in ("VIN", "TM"):
+            joins[net].append(origin + comparator_x[net])
+        for net in ("VSS", "VDD"):
+            joins[net] += [origin + x for x in rails[net]]
+        for phase in ("PHS", "PHSB", "PHE"):
+            joins[phase if place < 3 else phase + "4"].append(origin + comparator_x[phase])
+        joins[references[place]].append(origin + comparator_x["REF"])
+    for k, net in enumerate(SLICE_BUSES):
+        y = 3000 + 1500 * k
+        xs = joins[net]
+        left, right = min(xs) - 300, max(xs) + 300
+        if net in ("VHI", "PHS4", "PHSB4", "PHE4"):
+            right += 2000
+        drawing.box("met4", left, y - 300, right, y + 300)
+        for x in xs:
+            drawing.via3(x, y)
+        if net in PORTS:
+            drawing.label("met4_label", net, right - 300, y)
+
+    # ports on the trunks
+    for place, origin in enumerate(origins):
+        for bit in range(7):
+            trunk_label(drawing, f"TRIM{7 * place + bit}", origin + comparator_x[f"TRIM{bit}"], port_y[f"TRIM{bit}"])
+        trunk_label(drawing, f"T{place}", origin + comparator_x["T"], port_y["T"])
+    trunk_label(drawing, "VLO", ladder_x["VLO"], ladder_top - 500)
+    return cell
+
+
+def trunk_label(drawing, net, x, y):
+    drawing.box("met3", x - 200, y - 500, x + 200, y + 500)
+    drawing.label("met3_label", net, x, y)
+
+
+PORTS = ["VIN", "VLO", "VHI", "PHS", "PHSB", "PHE", "PHS4", "PHSB4", "PHE4", "TM"] + [f"TRIM{i}" for i in range(28)] + \
+    ["T0", "T1", "T2", "T3", "VDD", "VSS"]
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    if Path(path).stem == "nevka_comparator":
+        cell, trunk_x, port_y, _ = comparator(layout)
+        drawing = Drawing(layout, cell)
+        for net in COMPARATOR_PORTS:
+            trunk_label(drawing, net, trunk_x[net], port_y[net])
+    else:
+        slice_cell(layout)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

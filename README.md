@@ -29,6 +29,8 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | offset sigma before trim | reported | 5.8 to 8.2 mV | not run | not run | trim |
 | residual offset sigma | at most 2 mV | 1.44 mV | not run | not run | trim |
 | DNL from trimmed levels | within 0.5 LSB | 0.09 LSB | 0.06 LSB | 0.10 LSB | trim |
+| residual offset sigma, trimmed once, far ends of supply and temperature (project row) | at most 2 mV | 1.68 mV | 1.94 mV | 1.91 mV | trim |
+| DNL, trimmed once, far ends of supply and temperature (project row) | within 0.5 LSB | 0.23 LSB | 0.25 LSB | 0.22 LSB | trim |
 | DNL from trimmed levels at 250 MS/s (stretch) | within 0.5 LSB | 0.07 LSB | not run | not run | trim |
 | input-referred noise, top tap (estimate) | at most 1 mV | 0.44 mV | 0.39 mV | 0.53 mV | noise |
 | missing codes, full-scale staircase | none | 0 | 0 | 0 | convert |
@@ -38,34 +40,51 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | aperture spread, 31 positions (project row) | at most 60 ps | 102.4 ps (open) | 196.1 ps (open) | 44.8 ps | convert |
 | decisions against a 5 ps run (project row) | within 0.2 mV | 0.015 mV | 0 mV | 0 mV | timestep |
 
-Each figure is from one `signoff run signoff/nevka.toml` of commit a58e145 (the run that `make test` makes in .ci/run, on a clean clone), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic, its flow and the slice layout, none of which is built yet.
+Each figure is from one `signoff run signoff/nevka.toml` of commit a58e145 (the run that `make test` makes in .ci/run, on a clean clone), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Their figures are from the sign-off run of 17f81be, with the same cells. Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The Crossings document gives the slice, noise and convert benches at five more corners.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
+## Layout
+
+The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db alone. The ladder's four segments form one res_high_po strip with the tap decoupling beside it. In each comparator the input pair and the latch's cross-coupled pair are common-centroid quads (ABBA), the two hold capacitors are interleaved MIM halves (inp inn inn inp), and both trim banks form one array of unit capacitors whose bands alternate outp, outn, outp, outn, so the array is its own mirror image with the two outputs swapped. The bank inverters are drawn as fingers up to 3.36 um wide with the schematic's total width a bit, so the extraction takes another width bin for them than the schematic's 0.42 um units. Every port is labelled on metal in the top cell.
+
+![slice layout](doc/nevka_slice.png)
+
+| figure | value |
+|---|---|
+| size | 502.65 um x 119.81 um (60,222 um2), one comparator 96.3 um x 108.6 um |
+| DRC, KLayout's deck and Magic's | no violation |
+| LVS | devices and ports match |
+| extracted wiring (capacitance only) | 4.96 pF in the slice, 32.3 to 32.5 fF on outp and 31.9 to 32.1 fF on outn |
+| decision time, 2 mV, bottom tap, code 127, extracted | 1.48 ns at tt, 1.08 ns at ff_hot, no decision at ss_cold (open) |
+
+These figures are from `signoff run signoff/slice.toml` of commit 5725d1d, whose layout equals that of the merge. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
+
 ## Cost
 
-Figures from the same run, with five jobs on eight cores. CPU a clock grows with the number of jobs: the array took 7.1 s a clock running alone and 12 to 13.5 s beside four other jobs.
+Figures from the CI run of 17f81be on a clean clone (`make test`, two jobs on eight cores), except the convert bench at ff_hot, whose run had not ended when these figures were taken. A clock of the array is bound by memory traffic. It took 7.1 s of CPU running alone, and 10.3 to 13.0 s with two jobs.
 
 | bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
 |---|---|---|---|---|---|
-| trim | ladder and 31 comparators, each with its own input | 49 to 56 (26 at 250 MS/s) | 14 | 11.8 to 13.5 s | 144 min |
-| convert | nevka_core | 110 | 3 | 13.1 to 14.9 s | 78 min |
-| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 1.1 to 1.2 s | 5 min, and about 5 for the fault |
-| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.5 to 2.9 s and 0.7 s | 3 min |
-| noise | one comparator, .noise | 2 | 3 | | 0.2 min |
+| trim | ladder and 31 comparators, each with its own input | 59 to 74 (26 at 250 MS/s) | 14 | 10.3 to 13.0 s | 154 min |
+| convert | nevka_core | 110 | 3 | 14.9 s at tt, 15.9 s at ss_cold | 27.5 and 29.3 min, about 85 with ff_hot (estimate) |
+| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 1.0 to 1.2 s | 4.3 min, and about 4 for the fault |
+| noise | one comparator, .noise | 2 | 3 | | 0.1 min |
+| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.5 to 2.9 s and 0.7 s (run of a58e145) | 3 min |
+| decide | the extracted slice, one plain deck | 10 bisection transients and one of 13 ns | 3 | | 7 to 8 min (2.4 to 2.7 a corner) |
 
-The whole `signoff run` took 58 minutes of wall time and 233 core-minutes of CPU (14,000 s user), with at most 13.5 GB in use on the machine. That is over the 200 core-minutes that the sign-off run may take. The trim bench is the first to cut: its array has about 3,100 kit devices, and a clock costs about 140 time points whatever the search.
+A trim run holds 2.2 GB and a convert run 2.9 GB, so two jobs stay far below 20 GB. The benches add up to about 255 core-minutes, over the 200 that the whole sign-off run may take and the 140 planned for them, so a two-core machine would need over two hours. The trim bench is the largest share. Its 14 runs are fixed by the locked sample counts, and each run is a few dozen clocks of a 3,100-device deck.
 
 ## Use
 
-The project needs `signoff` (the sign-off command installed on the machine), ngspice 45 with its shared library, Python 3 with numpy and pytest, and the sky130A PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
+The project needs `signoff` (the sign-off command installed on the machine, which runs KLayout, Magic and Netgen for the drawn slice), ngspice 45 with its shared library, Python 3 with numpy and pytest, KLayout's Python module (`$PYTHON_EXE`), GNU time, and the sky130A PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | writes the generated parent cells into `build/cells` and runs the convert bench at the typical corner, printing its figures |
-| `make test` | unit tests of the measurement code, then the list of open items, then `signoff run` on `signoff/nevka.toml` with one job a core and no more than fit 20 GB |
+| `make` | writes the generated parent cells into `build/cells` and the slice's GDS into `build/gds`, then runs the convert bench at the typical corner, printing its figures |
+| `make test` | unit tests of the measurement code, the list of open items, then `signoff run` on `signoff/nevka.toml` and on `signoff/slice.toml`, each with two jobs at most and no more than fit the free memory, printing each run's wall and CPU time |
 
-`make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing.
+`make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing. `make layout` draws the slice alone, and `make crossings` runs the slice, noise and convert benches at the five crossings of `crossings/nevka.toml`, outside CI.
 
 ## Contents
 
@@ -74,6 +93,8 @@ The project needs `signoff` (the sign-off command installed on the machine), ngs
 | `cells/` | one subcircuit a file; `nevka_encoder`, `nevka_slice` and `nevka_core` are written by `tools/generate_cells.py` |
 | `benches/` | the slice, trim, noise, timestep and convert benches, each a command that builds its deck and runs ngspice through its shared library |
 | `nevka/` | the ngspice session and its halted transients, the benches' drive, and measurement code: level searches, trim step and range, offset sigma, DNL, codes, power, noise integration |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `layout/` | the slice's generator (`nevka_slice.py`, klayout.db alone) and the script that plots it |
+| `signoff/` | the sign-off configurations of the core and of the drawn slice, the locked limits and the list of open items |
+| `crossings/` | the configuration of the crossings, which includes the core's |
 | `tests/` | unit tests, and planted faults in `tests/faults/` |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, crossings, and the plot of the slice layout |
