@@ -2,10 +2,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/nevka.toml
 SLICE := signoff/slice.toml
-# parallel simulations: two at most, and no more than fit the free memory at 3.7 GB each (the core's deck).
+# parallel simulations: one a core, and no more than fit 20 GB at 3.7 GB each (the core's deck) or the free memory.
 # a clock of the array is bound by memory traffic (7.1 s of CPU alone, 12 to 13.5 s beside four other jobs),
-# so more jobs add CPU time rather than save it
-JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(2, os.cpu_count(), int(os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') / 2**30 / 3.7))))")
+# so more jobs cost more CPU but finish sooner
+JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), int(20 / 3.7), int(os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') / 2**30 / 3.7))))")
 
 .PHONY: all cells layout convert test unit signoff pending bench crossings clean
 

@@ -11,14 +11,23 @@ MISMATCH_FLOOR = 0.5e-3
 NOMINAL_FCLK = 200e6
 # largest step a code, for the windows of the end codes; a wider trim is found by widening
 STEEPEST = 3e-3
-# calibration, trimmed levels, levels at 127, 0, 64 and 63, and the clocks before the first decision
-CLOCKS = {"calibration": 7, "trimmed": 7, "level127": 8, "level0": 8, "level64": 7, "level63": 7}
+# bisection steps of each search: the carry levels are read to 62.5 uV, the trimmed levels to 125 uV and the end
+# codes to under 1 mV
+CLOCKS = {"calibration": 7, "trimmed": 7, "level127": 8, "level0": 8, "level64": 7, "level63": 6}
+# the calibrated levels sit up to about 6 mV below their taps at tt, because test mode and conversion differ
+TRIMMED_WINDOW = 0.008
+# the carry step lies within this much of the mean step
+CARRY_WINDOW = 0.002
+# the rows of the trim across its range and of the trimmed-once levels take three samples; later samples
+# of the typical corner serve the residual, DNL and code-64 spread alone
+FULL_SAMPLES = 3
+SPREAD_STEPS = 8
 # the codes are used unchanged at the supply and temperature ends farther from those of calibration
 SUPPLY_RANGE = (1.7, 1.9)
 TEMPERATURE_RANGE = (0.0, 85.0)
-# wider than the trimmed window, because the offsets drift with supply and temperature
+# about the calibrated offsets, which drift with supply and temperature
 FAR_WINDOW = 0.008
-FAR_STEPS = 8
+FAR_STEPS = 7
 
 
 def trim():
@@ -28,6 +37,7 @@ def trim():
     session = bench.transient_session(run, "trim", path)
     # the 250 MS/s runs judge DNL alone, so they stop after the trimmed levels
     linearity_only = run.fclk != NOMINAL_FCLK
+    spread_only = not linearity_only and run.seed.isdigit() and int(run.seed) > FULL_SAMPLES
     planned = comparators.WARM_CLOCKS + comparators.MODE_CLOCKS + sum(CLOCKS.values()) * 2
     array = comparators.Array(run, session, planned)
     # test mode from the operating point on, so the only change of mode is the one after calibration
@@ -41,11 +51,17 @@ def trim():
 
     # calibration, then the levels it leaves
     codes = comparators.calibrate(array)
-    trimmed = comparators.level_at(array, codes, taps - 0.004, taps + 0.004, CLOCKS["trimmed"])
+    trimmed = comparators.level_at(array, codes, taps - TRIMMED_WINDOW, taps + TRIMMED_WINDOW, CLOCKS["trimmed"])
     print(f"calibrated trim codes: {' '.join(map(str, codes))}", flush=True)
     bench.figure("residual_sigma_mv", 1e3 * measure.offset_sigma(trimmed, taps))
     bench.figure("dnl_lsb", measure.dnl(trimmed))
     if linearity_only:
+        report(started, array)
+        return
+    if spread_only:
+        middle = code64_levels(array, codes, trimmed)
+        check_mismatch(run, middle, taps)
+        bench.figure("pretrim_sigma_mv", 1e3 * measure.offset_sigma(middle, taps))
         report(started, array)
         return
 
@@ -57,7 +73,8 @@ def trim():
                      trimmed + (highest - trimmed) * (64 - codes) / np.maximum(127 - codes, 1))
     middle = comparators.level_at(array, 64 * ones, guess - 0.004, guess + 0.004, CLOCKS["level64"])
     mean_step = (highest - lowest) / 127
-    below = comparators.level_at(array, 63 * ones, middle - mean_step - 0.004, middle - mean_step + 0.004, CLOCKS["level63"])
+    below = comparators.level_at(array, 63 * ones, middle - mean_step - CARRY_WINDOW, middle - mean_step + CARRY_WINDOW,
+                                 CLOCKS["level63"])
     step = measure.trim_step(lowest, below, middle, highest)
     reach = measure.trim_range(lowest, middle, highest)
 
@@ -66,10 +83,7 @@ def trim():
         for row in zip(comparators.POSITIONS, taps, codes, trimmed, lowest, below, middle, highest):
             table.write(",".join(f"{value:.7g}" for value in row) + "\n")
 
-    # levels fall on the bisection grid, so equal offsets are normal; a narrow spread is not
-    if run.seed and np.std(middle - taps) < MISMATCH_FLOOR:
-        raise measure.MeasurementError("the code-64 offsets spread by less than 0.5 mV, so the comparators' mismatch draws are alike")
-
+    check_mismatch(run, middle, taps)
     bench.figure("step_mv", 1e3 * step.max())
     bench.figure("range_mv", 1e3 * reach.min())
     bench.figure("pretrim_sigma_mv", 1e3 * measure.offset_sigma(middle, taps))
@@ -79,10 +93,26 @@ def trim():
     print(f"codes kept, levels at {far.vdd:g} V and {far.temp:g} C", flush=True)
     moved = use_codes(far, session, codes)
     far_taps = moved.taps()
-    far_levels = comparators.level_at(moved, codes, far_taps - FAR_WINDOW, far_taps + FAR_WINDOW, FAR_STEPS)
+    far_offsets = far_taps + trimmed - taps
+    far_levels = comparators.level_at(moved, codes, far_offsets - FAR_WINDOW, far_offsets + FAR_WINDOW, FAR_STEPS)
     bench.figure("once_residual_sigma_mv", 1e3 * measure.offset_sigma(far_levels, far_taps))
     bench.figure("once_dnl_lsb", measure.dnl(far_levels))
     report(started, array, moved)
+
+
+def code64_levels(array, codes, trimmed):
+    """Code-64 levels from the calibrated ones, in windows that no trim step steeper than STEEPEST leaves."""
+    ones = np.ones(codes.size, dtype=int)
+    reach = np.abs(codes - 64) * STEEPEST
+    low = np.where(codes >= 64, trimmed - reach, trimmed) - 0.001
+    high = np.where(codes >= 64, trimmed, trimmed + reach) + 0.001
+    return comparators.level_at(array, 64 * ones, low, high, SPREAD_STEPS)
+
+
+def check_mismatch(run, middle, taps):
+    # levels fall on the bisection grid, so equal offsets are normal; a narrow spread is not
+    if run.seed and np.std(middle - taps) < MISMATCH_FLOOR:
+        raise measure.MeasurementError("the code-64 offsets spread by less than 0.5 mV, so the comparators' mismatch draws are alike")
 
 
 def far_end(value, ends):

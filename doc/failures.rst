@@ -126,3 +126,11 @@ Giving a net that both rows of a channel use one track, instead of one track for
 Empty tracks between fast nets
 ------------------------------
 An empty track between each pair of fast nets lengthened every stub, so each latch net gained 1 to 2 fF instead of losing coupling. Only the two sides of a differential pair are kept apart, by one empty track between the groups.
+
+Looser transient settings
+-------------------------
+With reltol 1e-3 a clock of the array cost half as much CPU, but the timestep bench found 14 of 39 decisions reversed at tt, the farthest 5.2 mV from the 5 ps run's level. A trtol of 14 at reltol 2e-4 reversed decisions up to 0.42 mV at ss_cold, and device bypass, which took about a fifth off the load time, up to 0.44 mV at ss_cold. Each missed the 0.2 mV row, so the benches keep reltol 2e-4, the default trtol and no bypass.
+
+Two jobs ran past two hours
+---------------------------
+Limiting the sign-off run to two jobs lowered the CPU time of a clock of the array (10.3 to 13.0 s against 12 to 13.5 s beside four other jobs) but doubled the wall time, and a whole CI run on eight cores took over two hours. The run takes one job a core again, up to five, which fit 20 GB.

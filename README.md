@@ -82,7 +82,7 @@ The project needs `signoff` (the sign-off command installed on the machine, whic
 | command | what it does |
 |---|---|
 | `make` | writes the generated parent cells into `build/cells` and the slice's GDS into `build/gds`, then runs the convert bench at the typical corner, printing its figures |
-| `make test` | unit tests of the measurement code, the list of open items, then `signoff run` on `signoff/nevka.toml` and on `signoff/slice.toml`, each with two jobs at most and no more than fit the free memory, printing each run's wall and CPU time |
+| `make test` | unit tests of the measurement code, the list of open items, then `signoff run` on `signoff/nevka.toml` and on `signoff/slice.toml`, each with one job a core, at most five and no more than fit the free memory, printing each run's wall and CPU time |
 
 `make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing. `make layout` draws the slice alone, and `make crossings` runs the slice, noise and convert benches at the five crossings of `crossings/nevka.toml`, outside CI.
 
