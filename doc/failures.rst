@@ -126,3 +126,7 @@ Giving a net that both rows of a channel use one track, instead of one track for
 Empty tracks between fast nets
 ------------------------------
 An empty track between each pair of fast nets lengthened every stub, so each latch net gained 1 to 2 fF instead of losing coupling. Only the two sides of a differential pair are kept apart, by one empty track between the groups.
+
+Latch and set-reset latch as one group
+--------------------------------------
+The third slice layout draws the latch, its output inverters and the set-reset latch of each comparator as one group in the lowest row, wired inside on local interconnect and metal 1, with the lvt input quad and the cross-coupled quad (ABBA) in its p band. The extracted wiring fell to 2.5 to 3.2 fF on setn and resn, about 1 fF on setb and resetb, 1.5 fF on TB and 2.1 to 2.2 fF on T, and the decision time to 0.97 ns at tt and 0.69 ns at ff_hot. At ss_cold the third clock of the decide bench now decides the wrong way. With code 127, outp does not finish its precharge at ss_cold and starts the evaluate phase 18 mV below outn (5 mV in the schematic), while the bisection's first clock starts from equal outputs. The faster latch follows that step rather than the 2 mV overdrive. Scaling the 29 fF of wiring on outp and outn in the extracted ss_cold deck gives 1.61 ns at half and no falling decision at 65% or 80%. A row pitch 0.3 um larger in the bank adds 3.1 fF to outp, so the gate columns carry about 9 fF between rows, and closer rows alone cannot halve the load. It stays open.

@@ -1,11 +1,12 @@
 """Draws the four-comparator slice of the Nevka flash converter with klayout.db.
 
-Devices are drawn in rows of diffusion strips. Source and drain contacts rise on metal 1 to the channel above
-their row, gate contacts fall to the channel below, and every net in a channel has a metal 2 track of its own.
-Port and rail tracks meet a metal 3 trunk at the right of the block, inner nets a trunk among their own stubs, and
-the amplifier outputs a metal 1 strap at the left. The two trim banks stand beside the straps as one mirrored
-array of unit capacitors, with their inverters in small blocks below and above it. The slice joins the blocks with
-metal 4 lines across the trunks.
+Devices are drawn in rows of diffusion strips. Source and drain contacts rise on metal 1 to the channel above their
+row, gate contacts fall to the channel below, and every net in a channel has a metal 2 track of its own. Port and
+rail tracks meet a metal 3 trunk at the right of the block, inner nets a trunk among their own stubs, and the
+amplifier outputs a metal 1 strap at the left. The latch and the set-reset latch form one group in the lowest row,
+wired inside on local interconnect and metal 1, so only their ports reach the channels. The two trim banks stand
+beside the straps as one mirrored array of unit capacitors, with their inverters in small blocks below and above
+it. The slice joins the blocks with metal 4 lines across the trunks.
 """
 
 import sys
@@ -179,6 +180,221 @@ class Resistor:
                 stubs.append(("down", net, x0 + self.width_x // 2, bottom - 40))
             else:
                 stubs.append(("up", net, x0 + self.width_x // 2, bottom + 1900))
+
+
+class DecisionGroup:
+    """The latch, its output inverters and the set-reset latch of one comparator as one CMOS group, wired on local
+    interconnect and metal 1 between an n band above a ground rail and a p band in one tapped well. From the left,
+    the p band holds the latch's lvt input quad, its cross-coupled quad (ABBA) and the set-reset latch; the n band
+    holds the reset devices with the cross-coupled n pair, then the set-reset latch. Only outp, outn, VSS, T and
+    VDD leave the group."""
+
+    offset = 8275
+    length = 13860
+    width = 5000
+    lvt = False
+
+    # set-reset latch columns, x from the setb contact
+    SETB, SETN, LEFT_VSS, T_N, SB, T_P, TB_GATE, MIDDLE, T_GATE, TB_P, RB, TB_N = \
+        0, 280, 560, 1120, 1400, 1680, 1960, 2240, 2520, 2800, 3080, 3360
+    RIGHT_VSS, RESN, RESETB, LEFT_VDD, RIGHT_VDD, WELL_TAP = 3920, 4200, 4480, 840, 3640, 5100
+
+    # latch columns: n band, cross-coupled quad, lvt input quad
+    N_CONTACTS = {-3700: "VSS", -2690: "setn", -2130: "VSS", -1570: "resn", -560: "VSS"}
+    N_GATES = {-3195: ("outp", 600), -2410: ("resn", 150), -1850: ("setn", 150), -1065: ("outn", 600)}
+    QUAD_ISLANDS = [(-4065, -3215), (-2945, -1535), (-1265, -415)]
+    QUAD_CONTACTS = {-3920: "supp", -3360: "setn", -2800: "supn", -2240: "resn", -1680: "supn", -1120: "setn",
+                     -560: "supp"}
+    QUAD_GATES = {-3640: "resn", -2520: "setn", -1960: "setn", -840: "resn"}
+    INPUT_ISLAND = (-7995, -4665)
+    INPUT_CONTACTS = {-7850: "supp", -7090: "VDD", -6330: "supn", -5570: "VDD", -4810: "supp"}
+    INPUT_GATES = {-7470: "outp", -6710: "outn", -5950: "outn", -5190: "outp"}
+
+    # heights from the row base
+    RAIL = (0, 300)
+    N_DIFF = 500
+    LOW_PADS = 1900
+    HIGH_PADS = 2500
+    P_DIFF = 2950
+    SUPPLY_LINES = {"supp": 4300, "supn": 4750}
+
+    def draw(self, drawing, x0, y0, stubs):
+        dx = x0 + self.offset
+
+        def box(layer, left, bottom, right, top):
+            drawing.box(layer, dx + left, y0 + bottom, dx + right, y0 + top)
+
+        def contacts(x, bottom, top, metal=True, enclosure=60):
+            count = max(1, (top - bottom - 2 * enclosure - CONTACT) // 340 + 1)
+            first = bottom + (top - bottom - (count - 1) * 340 - CONTACT) // 2
+            for k in range(count):
+                box("licon", x - 85, first + 340 * k, x + 85, first + 340 * k + CONTACT)
+            low, high = first - 80, first + 340 * (count - 1) + CONTACT + 80
+            box("li", x - 85, low, x + 85, high)
+            if metal:
+                vias = max(1, (high - low - CONTACT) // 360 + 1)
+                start = low + (high - low - (vias - 1) * 360 - CONTACT) // 2
+                for k in range(vias):
+                    box("mcon", x - 85, start + 360 * k, x + 85, start + 360 * k + CONTACT)
+                box("met1", x - 130, start - 60, x + 130, start + 360 * (vias - 1) + CONTACT + 60)
+            return low, high
+
+        def gate(x, bottom, top, length=150):
+            box("poly", x - length // 2, bottom, x + length - length // 2, top)
+
+        def pad(x, y, metal):
+            box("poly", x - 135, y - 165, x + 135, y + 165)
+            box("licon", x - 85, y - 85, x + 85, y + 85)
+            box("li", x - 85, y - 175, x + 85, y + 175)
+            if metal:
+                box("mcon", x - 85, y - 85, x + 85, y + 85)
+                box("met1", x - 130, y - 150, x + 130, y + 150)
+
+        def low_pad(x, length, net):
+            width = max(length, 270)
+            box("poly", x - width // 2, -540, x + width - width // 2, -210)
+            box("licon", x - 85, -460, x + 85, -290)
+            box("li", x - 85, -540, x + 85, -210)
+            box("mcon", x - 85, -460, x + 85, -290)
+            box("met1", x - 130, -520, x + 130, -230)
+            stubs.append(("down", net, dx + x, y0 - 230))
+
+        def via1(x, y):
+            box("via1", x - 75, y - 75, x + 75, y + 75)
+
+        n_narrow, n_pair, n_wide = self.N_DIFF + 420, self.N_DIFF + 500, self.N_DIFF + 1000
+        p_quad, p_narrow, p_wide = self.P_DIFF + 750, self.P_DIFF + 840, self.P_DIFF + 1000
+
+        # diffusion: the latch's n band, the set-reset latch's three n islands, the quads, the p run, the well tap
+        box("diff", -3845, self.N_DIFF, -415, n_narrow)
+        box("diff", -2760, self.N_DIFF, -1500, n_pair)
+        box("diff", -145, self.N_DIFF, 705, n_narrow)
+        box("diff", 975, self.N_DIFF, 3505, n_wide)
+        box("diff", 3775, self.N_DIFF, 4625, n_narrow)
+        left, right = self.INPUT_ISLAND
+        box("diff", left, self.P_DIFF, right, p_wide)
+        for left, right in self.QUAD_ISLANDS:
+            box("diff", left, self.P_DIFF, right, p_quad)
+        box("diff", -145, self.P_DIFF, 985, p_narrow)
+        box("diff", 695, self.P_DIFF, 3785, p_wide)
+        box("diff", 3495, self.P_DIFF, 4625, p_narrow)
+        box("tap", self.WELL_TAP - 205, self.P_DIFF, self.WELL_TAP + 205, p_narrow)
+
+        # implants and well
+        box("nsdm", -3970, self.N_DIFF - 125, 4750, n_wide + 125)
+        box("psdm", -8120, self.P_DIFF - 125, 4750, p_wide + 125)
+        box("nsdm", 4750, self.P_DIFF - 125, self.WELL_TAP + 330, p_narrow + 125)
+        box("nwell", -8175, self.P_DIFF - 180, self.WELL_TAP + 385, p_wide + 180)
+        box("lvtn", -8175, self.P_DIFF - 180, -4485, p_wide + 180)
+        box("npc", -3875, self.LOW_PADS - 265, 4375, self.HIGH_PADS + 265)
+
+        # gates of the latch: reset and input devices from pads below the row, the rest from pads between the bands
+        for x, (net, length) in self.N_GATES.items():
+            if length > 150:
+                gate(x, -540, n_narrow + 130, length)
+                low_pad(x, length, net)
+        for x, net in self.INPUT_GATES.items():
+            gate(x, -540, p_wide + 130, 350)
+            low_pad(x, 350, net)
+        # the n pair's gates share the pads of the nearest quad gates
+        for x, net in self.QUAD_GATES.items():
+            pad_y = self.LOW_PADS if net == "resn" else self.HIGH_PADS
+            gate(x, pad_y, p_quad + 130)
+        for x, (net, length) in self.N_GATES.items():
+            if length == 150:
+                pad_y = self.LOW_PADS if net == "resn" else self.HIGH_PADS
+                gate(x, self.N_DIFF - 130, pad_y)
+        for x in (-3640, -2350, -840):
+            pad(x, self.LOW_PADS, True)
+        for x in (-2580, -1900):
+            pad(x, self.HIGH_PADS, True)
+
+        # latch contacts
+        for x, net in self.N_CONTACTS.items():
+            top = n_pair if -2690 <= x <= -1570 else n_narrow
+            low, high = contacts(x, self.N_DIFF, top, metal=net != "setn")
+            if net == "VSS":
+                box("met1", x - 130, self.RAIL[0], x + 130, low + 100)
+            elif net == "setn":
+                box("li", x - 85, low, x + 85, self.HIGH_PADS + 85)
+            else:
+                box("met1", x - 130, self.N_DIFF + 100, x + 130, self.LOW_PADS + 150)
+        for x, net in list(self.QUAD_CONTACTS.items()) + list(self.INPUT_CONTACTS.items()):
+            top = p_wide if x in self.INPUT_CONTACTS else p_quad
+            low, high = contacts(x, self.P_DIFF, top, metal=net != "resn")
+            if net == "setn":
+                box("met1", x - 130, self.HIGH_PADS - 150, x + 130, low + 100)
+            elif net == "resn":
+                box("li", x - 85, self.LOW_PADS - 85, x + 85, high)
+            elif net in self.SUPPLY_LINES:
+                line = self.SUPPLY_LINES[net]
+                box("met1", x - 130, high - 100, x + 130, line + 160)
+                via1(x, line)
+            else:
+                stubs.append(("up", net, dx + x, y0 + self.P_DIFF + 100))
+
+        # latch nets: setn on the upper line to the set inverter, resn on the lower one and across on metal 2
+        gate(self.SETN, self.N_DIFF - 130, p_narrow + 130)
+        gate(self.RESN, self.N_DIFF - 130, p_narrow + 130)
+        set_pad, reset_pad = self.SETN + 60, self.RESN - 60
+        pad(set_pad, self.HIGH_PADS, True)
+        pad(reset_pad, self.HIGH_PADS, True)
+        box("met1", -3490, self.HIGH_PADS - 150, set_pad + 130, self.HIGH_PADS + 150)
+        box("met1", -3770, self.LOW_PADS - 150, -450, self.LOW_PADS + 150)
+        via1(-700, self.LOW_PADS)
+        box("met2", -880, self.LOW_PADS - 150, reset_pad + 150, self.LOW_PADS + 150)
+        box("met2", reset_pad - 150, self.LOW_PADS - 150, reset_pad + 150, self.HIGH_PADS + 170)
+        box("met1", reset_pad - 160, self.HIGH_PADS - 160, reset_pad + 160, self.HIGH_PADS + 160)
+        via1(reset_pad, self.HIGH_PADS)
+        for net, line in self.SUPPLY_LINES.items():
+            xs = [x for x, name in list(self.QUAD_CONTACTS.items()) + list(self.INPUT_CONTACTS.items()) if name == net]
+            box("met2", min(xs) - 170, line - 150, max(xs) + 170, line + 150)
+
+        # set-reset latch gates and pads
+        for x in (self.SB, self.TB_GATE, self.T_GATE, self.RB):
+            gate(x, self.N_DIFF - 130, p_wide + 130)
+        pad(self.SB, self.LOW_PADS, False)
+        pad(self.RB, self.LOW_PADS, False)
+        tb_pad, t_pad = self.TB_GATE + 120, self.T_GATE - 130
+        pad(tb_pad, self.LOW_PADS, True)
+        pad(t_pad, self.HIGH_PADS, True)
+
+        # ground: contacts down to the rail
+        for x in (self.LEFT_VSS, self.MIDDLE, self.RIGHT_VSS):
+            top = n_wide if x == self.MIDDLE else n_narrow
+            low, _ = contacts(x, self.N_DIFF, top)
+            box("met1", x - 130, self.RAIL[0], x + 130, low + 100)
+        box("met1", -3830, self.RAIL[0], self.RIGHT_VSS + 130, self.RAIL[1])
+
+        # supply: p contacts and the well tap rise to the channel
+        for x in (self.LEFT_VDD, self.MIDDLE, self.RIGHT_VDD):
+            top = p_wide if x == self.MIDDLE else p_narrow
+            contacts(x, self.P_DIFF, top)
+        contacts(self.WELL_TAP, self.P_DIFF, p_narrow, enclosure=120)
+
+        # setb and resetb on local interconnect, from both drains to the gate pad
+        for x, gate_x in ((self.SETB, self.SB), (self.RESETB, self.RB)):
+            n_low, _ = contacts(x, self.N_DIFF, n_narrow, metal=False)
+            _, p_high = contacts(x, self.P_DIFF, p_narrow, metal=False)
+            box("li", x - 85, n_low, x + 85, p_high)
+            box("li", min(x, gate_x) - 85, self.LOW_PADS - 85, max(x, gate_x) + 85, self.LOW_PADS + 85)
+
+        # T on the upper metal 1 line, TB on the lower one
+        contacts(self.T_N, self.N_DIFF, n_wide)
+        contacts(self.T_P, self.P_DIFF, p_wide)
+        box("met1", self.T_N - 130, self.N_DIFF + 200, self.T_N + 130, self.HIGH_PADS + 150)
+        box("met1", self.T_N - 130, self.HIGH_PADS - 150, t_pad + 130, self.HIGH_PADS + 150)
+        contacts(self.TB_N, self.N_DIFF, n_wide)
+        _, tb_high = contacts(self.TB_P, self.P_DIFF, p_wide)
+        box("met1", self.TB_N - 130, self.N_DIFF + 200, self.TB_N + 130, self.LOW_PADS + 150)
+        box("met1", tb_pad - 130, self.LOW_PADS - 150, self.TB_N + 130, self.LOW_PADS + 150)
+        box("met1", self.TB_P - 130, self.LOW_PADS - 150, self.TB_P + 130, tb_high)
+
+        # leaving nets
+        stubs += [("down", "VSS", dx + self.MIDDLE, y0 + 150), ("up", "T", dx + self.T_P, y0 + self.HIGH_PADS)]
+        stubs += [("up", "VDD", dx + x, y0 + self.P_DIFF + 100)
+                  for x in (self.LEFT_VDD, self.MIDDLE, self.RIGHT_VDD, self.WELL_TAP)]
+        self.origin = (dx, y0)
 
 
 class Row:
@@ -356,12 +572,12 @@ class Recorder:
 
 
 # the two sides of every differential node, kept apart in channels and among trunks
-FIRST_SIDE = {"outp", "inp", "setn", "setb", "T", "supp", "muxp"}
-SECOND_SIDE = {"outn", "inn", "resn", "resetb", "TB", "supn", "muxn"}
+FIRST_SIDE = {"outp", "inp", "T", "muxp"}
+SECOND_SIDE = {"outn", "inn", "muxn"}
 
 
 # nets whose load sets the decision time, given the tracks nearest their rows
-FAST = {"outp", "outn", "setn", "resn", "setb", "resetb", "T", "TB", "supp", "supn", "tail", "setmid", "resmid"}
+FAST = {"outp", "outn", "T", "tail"}
 
 
 def ordered(nets, near=None):
@@ -391,7 +607,7 @@ def implants(drawing, row, height, items, base):
     tap_implant = "psdm" if row.kind == "n" else "nsdm"
     runs, current = [], []
     for x, element in items:
-        if isinstance(element, (Tap, Gap)):
+        if isinstance(element, (Tap, Gap, DecisionGroup)):
             if isinstance(element, Tap):
                 drawing.box(tap_implant, x - 125, base - 125, x + element.length + 125, base + element.width + 125)
             if current:
@@ -576,23 +792,9 @@ def comparator(layout):
     drawing = Drawing(layout, cell)
     rows = []
 
-    # static n devices: latch reset and cross-coupled pair, output inverters, set-reset latch, test-mode inverter
-    rows.append(Row("n", [Strip("n", 420, ["setn", ("outp", 600), "VSS", ("outn", 600), "resn"]),
-                          Strip("n", 500, ["setn", ("resn", 150), "VSS", ("setn", 150), "resn"]),
-                          Strip("n", 420, ["setb", ("setn", 150), "VSS", ("resn", 150), "resetb"]),
-                          Strip("n", 1000, ["T", ("setb", 150), "setmid", ("TB", 150), "VSS", ("T", 150), "resmid", ("resetb", 150), "TB"])]))
-
-    # p devices of the latch beside its lvt input pair, so that the sources between them stay short
-    latch_a = ["supp", ("resn", 150), "setn"]
-    latch_b = ["supn", ("setn", 150), "resn"]
-    rows.append(Row("p", [Strip("p", 750, latch_a), Strip("p", 750, latch_b), Strip("p", 750, latch_b[::-1]),
-                          Strip("p", 750, latch_a[::-1]),
-                          Strip("p", 840, ["setb", ("setn", 150), "VDD", ("resn", 150), "resetb"]),
-                          Strip("p", 1000, ["T", ("setb", 150), "VDD", ("TB", 150), "T"]),
-                          Strip("p", 1000, ["TB", ("resetb", 150), "VDD", ("T", 150), "TB"]),
-                          Gap(800),
-                          Strip("p", 1000, ["supp", ("outp", 350), "VDD", ("outn", 350), "supn", ("outn", 350), "VDD",
-                                            ("outp", 350), "supp"], lvt=True)], lvt=True))
+    # latch, output inverters and set-reset latch
+    decision = DecisionGroup()
+    rows.append(Row("n", [decision]))
 
     # precharge, test-mode inverter and the sampler's lvt p gates
     rows.append(Row("p", [Strip("p", 1500, ["outp", ("PHE", 150), "VDD", ("PHE", 150), "outn"]),
@@ -678,9 +880,13 @@ def comparator(layout):
         drawing.box("met3", x - TRUNK_WIDTH // 2, min(0, drive_top["outp"] - 1000), x + TRUNK_WIDTH // 2,
                     placements["outn"][1] + 1000)
 
+    # T leaves the group on one track, which runs a little right to its port via
     ports = dict(trunk_x)
     port_y = {net: top - 500 for net in trunk_x}
-    port_y["T"] = (min(tracks["T"]) + max(tracks["T"])) // 2
+    stub_x = decision.origin[0] + DecisionGroup.T_P
+    ports["T"], port_y["T"] = stub_x + 500, tracks["T"][0]
+    drawing.box("met2", stub_x - 160, port_y["T"] - TRACK_WIDTH // 2, ports["T"] + 200, port_y["T"] + TRACK_WIDTH // 2)
+    drawing.via2(ports["T"], port_y["T"])
     for bit in range(7):
         ports[f"TRIM{bit}"] = drive_x["outn"][f"TRIM{bit}"]
         port_y[f"TRIM{bit}"] = drive_top["outn"] - 500
@@ -757,8 +963,10 @@ def slice_cell(layout):
     outline = comparator_cell.bbox()
     pitch = outline.width() + 3000
     origins = [ladder_right + 3000 - outline.left + place * pitch for place in range(4)]
+    # comparators stand as high as the ladder allows, so their banks and drive blocks add little height
+    lift = ladder_top - outline.top
     for origin in origins:
-        cell.insert(db.CellInstArray(comparator_cell.cell_index(), db.Trans(origin, 0)))
+        cell.insert(db.CellInstArray(comparator_cell.cell_index(), db.Trans(origin, lift)))
 
     # metal 4 lines across the trunks
     joins = {net: [] for net in SLICE_BUSES}
@@ -774,7 +982,7 @@ def slice_cell(layout):
             joins[phase if place < 3 else phase + "4"].append(origin + comparator_x[phase])
         joins[references[place]].append(origin + comparator_x["REF"])
     for k, net in enumerate(SLICE_BUSES):
-        y = 3000 + 1500 * k
+        y = lift + 3000 + 1500 * k
         xs = joins[net]
         left, right = min(xs) - 300, max(xs) + 300
         if net in ("VHI", "PHS4", "PHSB4", "PHE4"):
@@ -788,8 +996,9 @@ def slice_cell(layout):
     # ports on the trunks
     for place, origin in enumerate(origins):
         for bit in range(7):
-            trunk_label(drawing, f"TRIM{7 * place + bit}", origin + comparator_x[f"TRIM{bit}"], port_y[f"TRIM{bit}"])
-        trunk_label(drawing, f"T{place}", origin + comparator_x["T"], port_y["T"])
+            trunk_label(drawing, f"TRIM{7 * place + bit}", origin + comparator_x[f"TRIM{bit}"],
+                        lift + port_y[f"TRIM{bit}"])
+        trunk_label(drawing, f"T{place}", origin + comparator_x["T"], lift + port_y["T"])
     trunk_label(drawing, "VLO", ladder_x["VLO"], ladder_top - 500)
     return cell
 
