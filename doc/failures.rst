@@ -134,3 +134,7 @@ With reltol 1e-3 a clock of the array cost half as much CPU, but the timestep be
 Two jobs ran past two hours
 ---------------------------
 Limiting the sign-off run to two jobs lowered the CPU time of a clock of the array (10.3 to 13.0 s against 12 to 13.5 s beside four other jobs) but doubled the wall time, and a whole CI run on eight cores took over two hours. The run takes one job a core again, up to five, which fit 20 GB.
+
+Latch and set-reset latch as one group
+--------------------------------------
+The third slice layout draws the latch, its output inverters and the set-reset latch of each comparator as one group in the lowest row, wired inside on local interconnect and metal 1, with the lvt input quad and the cross-coupled quad (ABBA) in its p band. The extracted wiring fell to 2.5 to 3.2 fF on setn and resn, about 1 fF on setb and resetb, 1.5 fF on TB and 2.1 to 2.2 fF on T, and the decision time to 0.97 ns at tt and 0.69 ns at ff_hot. At ss_cold the third clock of the decide bench now decides the wrong way. With code 127, outp does not finish its precharge at ss_cold and starts the evaluate phase 18 mV below outn (5 mV in the schematic), while the bisection's first clock starts from equal outputs. The faster latch follows that step rather than the 2 mV overdrive. Scaling the 29 fF of wiring on outp and outn in the extracted ss_cold deck gives 1.61 ns at half and no falling decision at 65% or 80%. A row pitch 0.3 um larger in the bank adds 3.1 fF to outp, so the gate columns carry about 9 fF between rows, and closer rows alone cannot halve the load. It stays open.
