@@ -70,15 +70,17 @@ Cload3 t3 0 15f
 set num_threads=1
 save v(t0) v(phe) v(supply)
 
-* transition level at code 127: bisection on the first decision, read before the evaluate phase ends
+* transition level at code 127: bisection on the second decision, read before its evaluate phase ends
+* the first clock starts from the operating point with both outputs at VDD, while every later one starts from
+* the precharge that the reset phase leaves, which at ss_cold is unfinished on the heavier output
 * the bounds are kept in variables, because each run starts a plot of its own
 set low = 0.815
 set high = 0.975
 repeat 10
   let middle = ($low + $high) / 2
   alter vlevel dc = $&middle
-  tran 10p 3n 0 50p
-  meas tran decided find v(t0) at=3n
+  tran 10p 8n 0 50p
+  meas tran decided find v(t0) at=8n
   let half = v(supply)[0] / 2
   if decided > half
     set high = "$&middle"

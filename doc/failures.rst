@@ -138,3 +138,11 @@ Limiting the sign-off run to two jobs lowered the CPU time of a clock of the arr
 Latch and set-reset latch as one group
 --------------------------------------
 The third slice layout draws the latch, its output inverters and the set-reset latch of each comparator as one group in the lowest row, wired inside on local interconnect and metal 1, with the lvt input quad and the cross-coupled quad (ABBA) in its p band. The extracted wiring fell to 2.5 to 3.2 fF on setn and resn, about 1 fF on setb and resetb, 1.5 fF on TB and 2.1 to 2.2 fF on T, and the decision time to 0.97 ns at tt and 0.69 ns at ff_hot. At ss_cold the third clock of the decide bench now decides the wrong way. With code 127, outp does not finish its precharge at ss_cold and starts the evaluate phase 18 mV below outn (5 mV in the schematic), while the bisection's first clock starts from equal outputs. The faster latch follows that step rather than the 2 mV overdrive. Scaling the 29 fF of wiring on outp and outn in the extracted ss_cold deck gives 1.61 ns at half and no falling decision at 65% or 80%. A row pitch 0.3 um larger in the bank adds 3.1 fF to outp, so the gate columns carry about 9 fF between rows, and closer rows alone cannot halve the load. It stays open.
+
+Decision level taken from the operating point
+---------------------------------------------
+The decide bench found the code-127 level on the first decision of each transient, which starts from the operating point with both amplifier outputs at VDD. In conversion every evaluate phase starts from the precharge that the reset phase leaves, and at ss_cold that precharge is unfinished on the heavier output, so the level moves. The overdrive of 2 mV was then taken about the wrong level, and on the third slice layout the third clock decided the wrong way. The bisection now reads the second decision of each transient, which gives 1.40 ns at ss_cold, 0.91 ns at tt and 0.65 ns at ff_hot on the extracted slice. The unfinished precharge itself stays, as an offset that the trim takes up.
+
+Shorter trim units at the upper positions
+-----------------------------------------
+The trim step grows from 0.64 mV at position 1 to 1.55 mV at position 31 (tt, first sample) with the input pair's effective gate voltage, so the middle carry's error matters most at the upper positions. Units 0.15 um long instead of 0.2 um at positions 13 to 31 brought the mean step at position 31 down to 1.07 mV at ss_cold, but the step across the middle carry reached 4.14 mV in the first sample, because the shorter units mismatch more. The cells keep the 0.2 um units.

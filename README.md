@@ -46,19 +46,19 @@ Every bench decides at consecutive clocks of one transient that halts between cl
 
 ## Layout
 
-The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db alone. The ladder's four segments form one res_high_po strip with the tap decoupling beside it. In each comparator the input pair and the latch's cross-coupled pair are common-centroid quads (ABBA), the two hold capacitors are interleaved MIM halves (inp inn inn inp), and both trim banks form one array of unit capacitors whose bands alternate outp, outn, outp, outn, so the array is its own mirror image with the two outputs swapped. The bank inverters are drawn as fingers up to 3.36 um wide with the schematic's total width a bit, so the extraction takes another width bin for them than the schematic's 0.42 um units. Every port is labelled on metal in the top cell.
+The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db alone. The ladder's four segments form one res_high_po strip with the tap decoupling beside it. In each comparator the input pair and the latch's cross-coupled pair are common-centroid quads (ABBA), the two hold capacitors are interleaved MIM halves (inp inn inn inp), and both trim banks form one array of unit capacitors whose bands alternate outp, outn, outp, outn, so the array is its own mirror image with the two outputs swapped. The latch, its output inverters and the set-reset latch of each comparator form one group in the lowest row, wired on local interconnect and metal 1. The bank inverters are drawn as fingers up to 3.36 um wide with the schematic's total width a bit, so the extraction takes another width bin for them than the schematic's 0.42 um units. Every port is labelled on metal in the top cell.
 
 ![slice layout](doc/nevka_slice.png)
 
 | figure | value |
 |---|---|
-| size | 502.65 um x 119.81 um (60,222 um2), one comparator 96.3 um x 108.6 um |
+| size | 502.65 um x 108.64 um (54,608 um2) |
 | DRC, KLayout's deck and Magic's | no violation |
 | LVS | devices and ports match |
-| extracted wiring (capacitance only) | 4.96 pF in the slice, 32.3 to 32.5 fF on outp and 31.9 to 32.1 fF on outn |
-| decision time, 2 mV, bottom tap, code 127, extracted | 1.48 ns at tt, 1.08 ns at ff_hot, no decision at ss_cold (open) |
+| extracted wiring (capacitance only) | 4.52 pF in the slice, 29.07 to 29.24 fF on outp and 28.79 to 28.99 fF on outn, 2.5 to 3.2 fF on the latch's set and reset nets |
+| decision time, 2 mV, bottom tap, code 127, extracted | 0.91 ns at tt, 1.40 ns at ss_cold, 0.65 ns at ff_hot |
 
-These figures are from `signoff run signoff/slice.toml` of commit 5725d1d, whose layout equals that of the merge. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
+The decision times are from `signoff run signoff/slice.toml` on the sources of the commit that added this table, and the wiring figures from the same layout's extraction. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
 
 ## Cost
 
