@@ -74,7 +74,7 @@ These cases were found by reading the plan and the specification, before the fir
      - A part is trimmed once at the tester's temperature and used at the other end of the range. With 9 mV of pre-trim sigma and Veff moving about 20% over 85 C, the residual grows from 1.5 to about 2.4 mV while every bench, which calibrates at its own corner, passes.
      - serious
      - Project rows that calibrate at one supply and temperature, keep the codes and measure residual sigma and DNL at the other ends of both ranges, with the same mismatch sample.
-     - trim bench: after its own figures each 200 MS/s run keeps its codes and searches the trimmed levels again in a new transient of the same sample at the supply and temperature ends farther from the corner's (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Project rows trim_once_residual_sigma and trim_once_dnl, three samples at each corner.
+     - trim bench: after its own figures each 200 MS/s run of the first three samples keeps its codes and searches the trimmed levels again in a new transient of the same sample at the supply and temperature ends farther from the corner's (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Project rows trim_once_residual_sigma and trim_once_dnl, three samples at each corner.
    * - DR-10
      - One deck a tap, each with the same seed, draws the same mismatch in all 31 comparators, so residual sigma and DNL come out near zero whatever the real spread.
      - serious
