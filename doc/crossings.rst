@@ -19,7 +19,7 @@ ss_res_low    ss       1.7 V   0 C          low
 Results
 -------
 
-Schematic simulations of the cells of commit 398f68a with their estimated wire loads, mismatch off, made by `signoff sim crossings/nevka.toml` on the slice, noise and convert benches. The trim and timestep benches were not run at the crossings, and nothing here is from an extracted layout.
+Schematic simulations of the cells as committed in 9f13fed (unchanged since), with their estimated wire loads, mismatch off, made by `signoff sim crossings/nevka.toml` on the slice, noise and convert benches. The trim and timestep benches were not run at the crossings, and nothing here is from an extracted layout.
 
 ========================================  ===========  ========  ========  ==========  ===========  ===========
 figure                                    limit        ss_cold   ss_hot    ff_hot      ff_res       ss_res

@@ -133,7 +133,7 @@ With reltol 1e-3 a clock of the array cost half as much CPU, but the timestep be
 
 Two jobs ran past two hours
 ---------------------------
-Limiting the sign-off run to two jobs lowered the CPU time of a clock of the array (10.3 to 13.0 s against 12 to 13.5 s beside four other jobs) but doubled the wall time, and a whole CI run on eight cores took over two hours. The run takes one job a core again, up to five, which fit 20 GB.
+Limiting the sign-off run to two jobs lowered the CPU time of a clock of the array (10.3 to 13.0 s against 12 to 13.5 s beside four other jobs) but doubled the wall time, and a whole CI run on eight cores took over two hours. The run takes one job a core again, up to five, which fit 20 GB, and the CI run of 31e3e4c took 58 minutes.
 
 Latch and set-reset latch as one group
 --------------------------------------

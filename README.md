@@ -24,13 +24,13 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | decision time, 2 mV, bottom tap, code 127 | at most 2.0 ns | 0.77 ns | 1.18 ns | 0.54 ns | slice |
 | trim step, top tap | at most 2.5 mV | 1.54 mV | 1.34 mV | 1.82 mV | slice |
 | trim range, bottom tap | at least 30 mV | 38.6 mV | 32.9 mV | 50.0 mV | slice |
-| largest trim step, 31 taps | at most 2.5 mV | 2.60 mV (open) | 2.85 mV (open) | 2.55 mV (open) | trim |
-| smallest trim range, 31 taps | at least 30 mV | 38.7 mV | 32.6 mV | 50.8 mV | trim |
+| largest trim step, 31 taps | at most 2.5 mV | 2.54 mV (open) | 2.85 mV (open) | 2.48 mV | trim |
+| smallest trim range, 31 taps | at least 30 mV | 38.7 mV | 32.6 mV | 50.7 mV | trim |
 | offset sigma before trim | reported | 5.8 to 8.2 mV | not run | not run | trim |
-| residual offset sigma | at most 2 mV | 1.44 mV | not run | not run | trim |
-| DNL from trimmed levels | within 0.5 LSB | 0.09 LSB | 0.06 LSB | 0.10 LSB | trim |
-| residual offset sigma, trimmed once, far ends of supply and temperature (project row) | at most 2 mV | 1.68 mV | 1.94 mV | 1.91 mV | trim |
-| DNL, trimmed once, far ends of supply and temperature (project row) | within 0.5 LSB | 0.23 LSB | 0.25 LSB | 0.22 LSB | trim |
+| residual offset sigma | at most 2 mV | 1.30 mV | not run | not run | trim |
+| DNL from trimmed levels | within 0.5 LSB | 0.08 LSB | 0.05 LSB | 0.06 LSB | trim |
+| residual offset sigma, trimmed once, far ends of supply and temperature (project row) | at most 2 mV | 1.68 mV | 1.96 mV | 1.87 mV | trim |
+| DNL, trimmed once, far ends of supply and temperature (project row) | within 0.5 LSB | 0.22 LSB | 0.26 LSB | 0.22 LSB | trim |
 | DNL from trimmed levels at 250 MS/s (stretch) | within 0.5 LSB | 0.07 LSB | not run | not run | trim |
 | input-referred noise, top tap (estimate) | at most 1 mV | 0.44 mV | 0.39 mV | 0.53 mV | noise |
 | missing codes, full-scale staircase | none | 0 | 0 | 0 | convert |
@@ -40,7 +40,7 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | aperture spread, 31 positions (project row) | at most 60 ps | 102.4 ps (open) | 196.1 ps (open) | 44.8 ps | convert |
 | decisions against a 5 ps run (project row) | within 0.2 mV | 0.015 mV | 0 mV | 0 mV | timestep |
 
-Each figure is from one `signoff run signoff/nevka.toml` of commit a58e145 (the run that `make test` makes in .ci/run, on a clean clone), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Their figures are from the sign-off run of 17f81be, with the same cells. Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The Crossings document gives the slice, noise and convert benches at five more corners.
+Each figure is from the CI run of commit 31e3e4c on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The Crossings document gives the slice, noise and convert benches at five more corners.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
@@ -58,22 +58,22 @@ The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db al
 | extracted wiring (capacitance only) | 4.52 pF in the slice, 29.07 to 29.24 fF on outp and 28.79 to 28.99 fF on outn, 2.5 to 3.2 fF on the latch's set and reset nets |
 | decision time, 2 mV, bottom tap, code 127, extracted | 0.91 ns at tt, 1.40 ns at ss_cold, 0.65 ns at ff_hot |
 
-The decision times are from `signoff run signoff/slice.toml` on the sources of the commit that added this table, and the wiring figures from the same layout's extraction. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
+The decision times are from `signoff run signoff/slice.toml` in the same CI run, on the extracted slice, and the wiring figures from the same layout's extraction. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
 
 ## Cost
 
-Figures from the CI run of 17f81be on a clean clone (`make test`, two jobs on eight cores), except the convert bench at ff_hot, whose run had not ended when these figures were taken. A clock of the array is bound by memory traffic. It took 7.1 s of CPU running alone, and 10.3 to 13.0 s with two jobs.
+Figures from the CI run of 31e3e4c on a clean clone (`make test`, five jobs on eight cores). The whole CI run took 58 minutes, and the machine's memory in use peaked at 13.5 GB. A clock of the array is bound by memory traffic. It took 7.1 s of CPU running alone, and 11.1 to 12.1 s beside four other jobs.
 
 | bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
 |---|---|---|---|---|---|
-| trim | ladder and 31 comparators, each with its own input | 59 to 74 (26 at 250 MS/s) | 14 | 10.3 to 13.0 s | 154 min |
-| convert | nevka_core | 110 | 3 | 14.9 s at tt, 15.9 s at ss_cold | 27.5 and 29.3 min, about 85 with ff_hot (estimate) |
-| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 1.0 to 1.2 s | 4.3 min, and about 4 for the fault |
-| noise | one comparator, .noise | 2 | 3 | | 0.1 min |
-| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.5 to 2.9 s and 0.7 s (run of a58e145) | 3 min |
-| decide | the extracted slice, one plain deck | 10 bisection transients and one of 13 ns | 3 | | 7 to 8 min (2.4 to 2.7 a corner) |
+| trim | ladder and 31 comparators, each with its own input | 57 (27 for samples 4 and 5 at tt, 19 at 250 MS/s) | 14 | 11.1 to 12.1 s | 122 min |
+| convert | nevka_core | 110 | 3 | 13.4 to 15.5 s | 80 min |
+| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 0.9 to 1.0 s | 3.7 min, and about 4 for the fault |
+| noise | one comparator, .noise | 2 | 3 | | 0.15 min |
+| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.2 to 2.7 s and 0.6 to 0.7 s | 2.3 min |
+| decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | about 10 s | about 10 min |
 
-A trim run holds 2.2 GB and a convert run 2.9 GB, so two jobs stay far below 20 GB. The benches add up to about 255 core-minutes, over the 200 that the whole sign-off run may take and the 140 planned for them, so a two-core machine would need over two hours. The trim bench is the largest share. Its 14 runs are fixed by the locked sample counts, and each run is a few dozen clocks of a 3,100-device deck.
+The core's sign-off run took 212 core-minutes of CPU (12,735 s user, 54 minutes of wall time) and the slice's 12 (729 s), 224 in all. That is over the 200 that the whole sign-off run may take and the 140 planned for the benches, so a two-core machine would need close to two hours. The trim bench is the largest share. Its 14 runs are fixed by the locked sample counts, each full run is 50 decisions of a 3,100-device deck, and looser transient settings reversed decisions (Design failures, Looser transient settings). Samples 4 and 5 at tt serve only the residual, the DNL and the code-64 spread, because the other trim rows take three samples.
 
 ## Use
 
