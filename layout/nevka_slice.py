@@ -799,22 +799,12 @@ def comparator(layout):
     # precharge, test-mode inverter and the sampler's lvt p gates
     rows.append(Row("p", [Strip("p", 1500, ["outp", ("PHE", 150), "VDD", ("PHE", 150), "outn"]),
                           Strip("p", 840, ["tmb", ("TM", 150), "VDD"]), Gap(800)]
-                    + fingers("p", 3000, "muxp", "TM", "VIN", 350, 6)
-                    + fingers("p", 3000, "muxp", "tmb", "REF", 350, 6)
-                    + fingers("p", 3000, "muxn", "VDD", "VIN", 350, 6)
-                    + fingers("p", 3000, "muxn", "VSS", "REF", 350, 6)
-                    + fingers("p", 3000, "inp", "PHSB", "muxp", 350, 4)
-                    + fingers("p", 3000, "inn", "PHSB", "muxn", 350, 4), lvt=True))
+                    + sampler_gates("p", 3000, 3000, 350, 6, 4), lvt=True))
 
     # lvt n: amplifier input pair (ABBA) and the sampler's n gates
     rows.append(Row("n", [Strip("n", 4000, ["outp", ("inp", 150), "tail", ("inn", 150), "outn", ("inn", 150), "tail",
                                             ("inp", 150), "outp"], lvt=True)]
-                    + fingers("n", 2500, "muxp", "tmb", "VIN", 150, 4)
-                    + fingers("n", 2500, "muxp", "TM", "REF", 150, 4)
-                    + fingers("n", 2500, "muxn", "VSS", "VIN", 150, 4)
-                    + fingers("n", 2500, "muxn", "VDD", "REF", 150, 4)
-                    + fingers("n", 3000, "inp", "PHS", "muxp", 150, 2)
-                    + fingers("n", 3000, "inn", "PHS", "muxn", 150, 2), lvt=True))
+                    + sampler_gates("n", 2500, 3000, 150, 4, 2), lvt=True))
 
     # tail right above the input pair, test-mode inverter
     rows.append(Row("n", [Strip("n", 3000, ["tail", ("PHE", 150), "VSS"]), Strip("n", 420, ["tmb", ("TM", 150), "VSS"])]))
@@ -927,6 +917,19 @@ def fingers(kind, width, drain, gate, source, length, count):
     for k in range(count):
         items += [(gate, length), drain if k % 2 == 0 else source]
     return [Strip(kind, width, items, lvt=True)]
+
+
+def sampler_gates(kind, mux_width, switch_width, length, mux_fingers, switch_fingers):
+    """The sampler's mux and sampling gates of one polarity; each n gate takes the complement of its p twin's gate."""
+    select, deselect = ("TM", "tmb") if kind == "p" else ("tmb", "TM")
+    off, on = ("VDD", "VSS") if kind == "p" else ("VSS", "VDD")
+    phase = "PHSB" if kind == "p" else "PHS"
+    strips = []
+    for drain, gate, source in (("muxp", select, "VIN"), ("muxp", deselect, "REF"), ("muxn", off, "VIN"), ("muxn", on, "REF")):
+        strips += fingers(kind, mux_width, drain, gate, source, length, mux_fingers)
+    for drain, source in (("inp", "muxp"), ("inn", "muxn")):
+        strips += fingers(kind, switch_width, drain, phase, source, length, switch_fingers)
+    return strips
 
 
 COMPARATOR_PORTS = ["VIN", "REF", "PHS", "PHSB", "PHE", "TM", "T", "VDD", "VSS"] + [f"TRIM{bit}" for bit in range(7)]

@@ -91,10 +91,10 @@ def _clock_pulse(run, first_rise):
     return [f"{value:g}" for value in (0, run.vdd, first_rise - EDGE / 2, EDGE, EDGE, half - EDGE, run.period)]
 
 
-def set_supply(session, run, first_rise=None):
+def set_supply(session, run):
     """The supply and the clock's high level moved to run.vdd before a new transient; the logic lines follow their users."""
     session.command(f"alter vvdd dc={run.vdd:g}")
-    pulse = _clock_pulse(run, run.period / 2 if first_rise is None else first_rise)
+    pulse = _clock_pulse(run, run.period / 2)
     session.command(f"alter @vclk[pulse] = [ {' '.join(pulse)} ]")
 
 

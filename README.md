@@ -58,7 +58,7 @@ The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db al
 | extracted wiring (capacitance only) | 4.52 pF in the slice, 29.07 to 29.24 fF on outp and 28.79 to 28.99 fF on outn, 2.5 to 3.2 fF on the latch's set and reset nets |
 | decision time, 2 mV, bottom tap, code 127, extracted | 0.91 ns at tt, 1.40 ns at ss_cold, 0.65 ns at ff_hot |
 
-The decision times are from `signoff run signoff/slice.toml` in the same CI run, on the extracted slice, and the wiring figures from the same layout's extraction. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
+The decision times are from `signoff run signoff/slice.toml` in the CI run of 31e3e4c, on the extracted slice, and the size and wiring figures from the extraction in a `signoff run signoff/slice.toml` of commit 9502ff6, whose layout is the same. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
 
 ## Cost
 
