@@ -164,7 +164,7 @@ The plan to repair the front end, the trim carry and the benches' cost was revie
      - At 10 s a clock of the core and about 25 s a clock of the array at a 20 ps step, the benches as planned add up to about 375 core-minutes against 140.
      - serious
      - Decisions at consecutive clocks of one transient halted between clocks (no operating point a decision), one decision a bisection step, windows predicted from levels already found and widened only where a level is not bracketed, KLU with reltol 2e-4 and a 1 ns largest step, chosen against a 5 ps run on the same inputs, and the 250 MS/s trim runs stopping after the levels that DNL needs.
-     - timestep bench (project row timestep_error); .ci/run prints each bench's CPU time and the run's peak memory. The CI run of 31e3e4c took 224 core-minutes for both sign-off runs, so the cost stays listed in signoff/pending.
+     - timestep bench (project row timestep_error); .ci/run prints each bench's CPU time and the run's peak memory. The CI runs of 31e3e4c and bc8a356 took 224 and 246 core-minutes for both sign-off runs, so the cost stays listed in signoff/pending.
    * - DR-22
      - A ramp at two samples a code moves 2.5 mV/ns, so 115 to 274 ps of aperture delay puts VIN 0.3 to 0.7 mV off the tap, a large part of the 1 mV shift row.
      - moderate

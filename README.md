@@ -40,7 +40,7 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | aperture spread, 31 positions (project row) | at most 60 ps | 102.4 ps (open) | 196.1 ps (open) | 44.8 ps | convert |
 | decisions against a 5 ps run (project row) | within 0.2 mV | 0.015 mV | 0 mV | 0 mV | timestep |
 
-Each figure is from the CI run of commit 31e3e4c on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The Crossings document gives the slice, noise and convert benches at five more corners.
+Each figure is from the CI runs of commits 31e3e4c and bc8a356 on clean clones, which gave the same figures (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The Crossings document gives the slice, noise and convert benches at five more corners.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
@@ -58,22 +58,22 @@ The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db al
 | extracted wiring (capacitance only) | 4.52 pF in the slice, 29.07 to 29.24 fF on outp and 28.79 to 28.99 fF on outn, 2.5 to 3.2 fF on the latch's set and reset nets |
 | decision time, 2 mV, bottom tap, code 127, extracted | 0.91 ns at tt, 1.40 ns at ss_cold, 0.65 ns at ff_hot |
 
-The decision times are from `signoff run signoff/slice.toml` in the CI run of 31e3e4c, on the extracted slice, and the size and wiring figures from the extraction in a `signoff run signoff/slice.toml` of commit 9502ff6, whose layout is the same. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
+The decision times are from `signoff run signoff/slice.toml` in the same CI runs, on the extracted slice, and the size and wiring figures from the extraction in a `signoff run signoff/slice.toml` of commit 9502ff6, whose layout is the same. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
 
 ## Cost
 
-Figures from the CI run of 31e3e4c on a clean clone (`make test`, five jobs on eight cores). The whole CI run took 58 minutes, and the machine's memory in use peaked at 13.5 GB. A clock of the array is bound by memory traffic. It took 7.1 s of CPU running alone, and 11.1 to 12.1 s beside four other jobs.
+Figures from the CI runs of 31e3e4c and bc8a356 on clean clones (`make test`, five jobs on eight cores), whose simulations are the same. The whole CI run took 58 and 64 minutes, and the machine's memory in use peaked at 13.5 GB both times. A clock of the array is bound by memory traffic. It took 7.1 s of CPU running alone, and 11.1 to 13.8 s beside four other jobs.
 
 | bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
 |---|---|---|---|---|---|
-| trim | ladder and 31 comparators, each with its own input | 57 (27 for samples 4 and 5 at tt, 19 at 250 MS/s) | 14 | 11.1 to 12.1 s | 122 min |
-| convert | nevka_core | 110 | 3 | 13.4 to 15.5 s | 80 min |
-| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 0.9 to 1.0 s | 3.7 min, and about 4 for the fault |
+| trim | ladder and 31 comparators, each with its own input | 57 (27 for samples 4 and 5 at tt, 19 at 250 MS/s) | 14 | 11.1 to 13.8 s | 122 and 134 min |
+| convert | nevka_core | 110 | 3 | 13.4 to 16.8 s | 80 and 88 min |
+| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 0.9 to 1.2 s | 3.7 and 4.3 min, and about 4 for the fault |
 | noise | one comparator, .noise | 2 | 3 | | 0.15 min |
-| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.2 to 2.7 s and 0.6 to 0.7 s | 2.3 min |
+| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.2 to 2.9 s and 0.6 to 0.9 s | 2.3 and 2.5 min |
 | decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | about 10 s | about 10 min |
 
-The core's sign-off run took 212 core-minutes of CPU (12,735 s user, 54 minutes of wall time) and the slice's 12 (729 s), 224 in all. That is over the 200 that the whole sign-off run may take and the 140 planned for the benches, so a two-core machine would need close to two hours. The trim bench is the largest share. Its 14 runs are fixed by the locked sample counts, each full run is 50 decisions of a 3,100-device deck, and looser transient settings reversed decisions (Design failures, Looser transient settings). Samples 4 and 5 at tt serve only the residual, the DNL and the code-64 spread, because the other trim rows take three samples.
+The core's sign-off run took 212 and 233 core-minutes of CPU (12,735 and 14,007 s user, 54 and 59 minutes of wall time) and the slice's 12, so 224 and 246 in all. That is over the 200 that the whole sign-off run may take and the 140 planned for the benches, so a two-core machine would need about two hours. The trim bench is the largest share. Its 14 runs are fixed by the locked sample counts, each full run is 50 decisions of a 3,100-device deck, and looser transient settings reversed decisions (Design failures, Looser transient settings). Samples 4 and 5 at tt serve only the residual, the DNL and the code-64 spread, because the other trim rows take three samples.
 
 ## Use
 
