@@ -6,7 +6,7 @@ from nevka import array as comparators
 from nevka import bench, measure
 
 POSITIONS = np.array([1, 16, 31])
-REFERENCE = ("option reltol=1e-4", "option trtol=7")
+REFERENCE = ("option reltol=1e-4", "option trtol=7", "option chgtol=1e-14")
 REFERENCE_STEP = 5e-12
 WINDOW = 0.04
 STEPS = 13

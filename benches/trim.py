@@ -11,9 +11,20 @@ MISMATCH_FLOOR = 0.5e-3
 NOMINAL_FCLK = 200e6
 # largest step a code, for the windows of the end codes; a wider trim is found by widening
 STEEPEST = 3e-3
-# bisection steps of each search: the carry levels are read to 62.5 uV, the trimmed levels to 125 uV and the end
-# codes to under 1 mV
-CLOCKS = {"calibration": 7, "trimmed": 7, "level127": 8, "level0": 8, "level64": 7, "level63": 6}
+# bisection steps of each search: the carry levels are read to 62.5 uV, the trimmed levels to 250 uV (a quantization
+# of 72 uV rms beside a residual sigma near 1.3 mV) and the end codes to under 1 mV
+CLOCKS = {"calibration": 7, "trimmed": 6, "level127": 7, "level0": 6, "level64": 7, "level63": 6}
+# the mean step above the calibrated code grows with the input pair's effective gate voltage from the bottom tap to
+# the top; in every sample and corner of the trim bench in the CI run of bc8a356 it lay between 1.15 times the
+# lower and 0.9 times the upper of these bounds at every position (mV a code, by position, straight between them),
+# so code 127 is searched within them
+UP_STEP_BOUNDS = {1: (0.45, 1.05), 8: (0.65, 1.4), 16: (0.9, 1.7), 24: (1.05, 1.9), 31: (1.15, 2.2)}
+# code 0 lies below the calibrated level by the code times the mean step above that code, scaled within this span:
+# the mean step below each calibrated code was 0.88 to 1.00 of the one above it in every sample and corner of the
+# trim bench in the CI run of bc8a356
+DOWN_SPAN = (0.8, 1.1)
+# the code-0 window needs the steps above the code; for codes this close to 127 the wide window serves
+FEW_UP_STEPS = 7
 # the calibrated levels sit up to about 6 mV below their taps at tt, because test mode and conversion differ
 TRIMMED_WINDOW = 0.008
 # the carry step lies within this much of the mean step
@@ -27,7 +38,7 @@ SUPPLY_RANGE = (1.7, 1.9)
 TEMPERATURE_RANGE = (0.0, 85.0)
 # about the calibrated offsets, which drift with supply and temperature
 FAR_WINDOW = 0.008
-FAR_STEPS = 7
+FAR_STEPS = 6
 
 
 def trim():
@@ -67,8 +78,8 @@ def trim():
 
     # levels across the trim
     # the end codes bound the trim from the calibrated level, the middle codes are predicted from them
-    highest = comparators.level_at(array, 127 * ones, trimmed - 0.001, trimmed + 0.001 + (127 - codes) * STEEPEST, CLOCKS["level127"])
-    lowest = comparators.level_at(array, 0 * ones, trimmed - 0.001 - codes * STEEPEST, trimmed + 0.001, CLOCKS["level0"])
+    highest = code127_levels(array, codes, trimmed)
+    lowest = code0_levels(array, codes, trimmed, highest)
     guess = np.where(codes >= 64, lowest + (trimmed - lowest) * 64 / np.maximum(codes, 1),
                      trimmed + (highest - trimmed) * (64 - codes) / np.maximum(127 - codes, 1))
     middle = comparators.level_at(array, 64 * ones, guess - 0.004, guess + 0.004, CLOCKS["level64"])
@@ -98,6 +109,28 @@ def trim():
     bench.figure("once_residual_sigma_mv", 1e3 * measure.offset_sigma(far_levels, far_taps))
     bench.figure("once_dnl_lsb", measure.dnl(far_levels))
     report(started, array, moved)
+
+
+def code127_levels(array, codes, trimmed):
+    """Code-127 levels in windows set by the bounds of the mean step at each position."""
+    ones = np.ones(codes.size, dtype=int)
+    anchors = sorted(UP_STEP_BOUNDS)
+    least, most = (1e-3 * np.interp(comparators.POSITIONS, anchors, [UP_STEP_BOUNDS[p][k] for p in anchors]) for k in (0, 1))
+    low = trimmed + (127 - codes) * least - 0.001
+    high = trimmed + (127 - codes) * most + 0.001
+    return comparators.level_at(array, 127 * ones, low, high, CLOCKS["level127"])
+
+
+def code0_levels(array, codes, trimmed, highest):
+    """Code-0 levels in windows predicted from the mean step above each calibrated code."""
+    ones = np.ones(codes.size, dtype=int)
+    if np.any(127 - codes < FEW_UP_STEPS):
+        steps = CLOCKS["level0"] + 2
+        return comparators.level_at(array, 0 * ones, trimmed - 0.001 - codes * STEEPEST, trimmed + 0.001, steps)
+    step_up = (highest - trimmed) / (127 - codes)
+    low = trimmed - codes * step_up * DOWN_SPAN[1] - 0.001
+    high = trimmed - codes * step_up * DOWN_SPAN[0] + 0.001
+    return comparators.level_at(array, 0 * ones, low, high, CLOCKS["level0"])
 
 
 def code64_levels(array, codes, trimmed):

@@ -129,11 +129,11 @@ An empty track between each pair of fast nets lengthened every stub, so each lat
 
 Looser transient settings
 -------------------------
-With reltol 1e-3 a clock of the array cost half as much CPU, but the timestep bench found 14 of 39 decisions reversed at tt, the farthest 5.2 mV from the 5 ps run's level. A trtol of 14 at reltol 2e-4 reversed decisions up to 0.42 mV at ss_cold, and device bypass, which took about a fifth off the load time, up to 0.44 mV at ss_cold. Each missed the 0.2 mV row, so the benches keep reltol 2e-4, the default trtol and no bypass.
+With reltol 1e-3 a clock of the array cost half as much CPU, but the timestep bench found 14 of 39 decisions reversed at tt, the farthest 5.2 mV from the 5 ps run's level. A trtol of 14 at reltol 2e-4 reversed decisions up to 0.42 mV at ss_cold, and device bypass, which took about a fifth off the load time, up to 0.44 mV at ss_cold. Each missed the 0.2 mV row, so the benches keep reltol 2e-4, the default trtol and no bypass. A looser charge tolerance (chgtol) cut the iterations of a four-clock deck of the array by 12% at 2e-14 and by 38% at 1e-13, but reversed decisions up to 0.20 mV at ff_hot and 1.07 mV at ss_cold, and reltol 3e-4 (14% fewer iterations) reached 0.18 mV at ss_cold, so the default chgtol stays and the reference run of the timestep bench now sets it explicitly.
 
 Two jobs ran past two hours
 ---------------------------
-Limiting the sign-off run to two jobs lowered the CPU time of a clock of the array (10.3 to 13.0 s against 12 to 13.5 s beside four other jobs) but doubled the wall time, and a whole CI run on eight cores took over two hours. The run takes one job a core again, up to five, which fit 20 GB, and the CI run of 31e3e4c took 58 minutes.
+Limiting the sign-off run to two jobs lowered the CPU time of a clock of the array (10.3 to 13.0 s against 12 to 13.5 s beside four other jobs) but doubled the wall time, and a whole CI run on eight cores took over two hours. The run takes one job a core again, up to five, which fit 20 GB, and the CI run of 31e3e4c took 58 minutes. Runs of a four-clock deck of the array alone and as three or five parallel jobs later took 36 to 42 s of CPU each in every case, so the machine's own drift of about 10% hides any cost of sharing memory.
 
 Latch and set-reset latch as one group
 --------------------------------------
