@@ -6,7 +6,8 @@ rail tracks meet a metal 3 trunk at the right of the block, inner nets a trunk a
 amplifier outputs a metal 1 strap at the left. The latch and the set-reset latch form one group in the lowest row,
 wired inside on local interconnect and metal 1, so only their ports reach the channels. The two trim banks stand
 beside the straps as one mirrored array of unit capacitors, with their inverters in small blocks below and above
-it. The slice joins the blocks with metal 4 lines across the trunks.
+it, and the outp bank's drive trunks run on across the array to the gates of the outn bank's inverters. The slice
+joins the blocks with metal 4 lines across the trunks.
 """
 
 import sys
@@ -767,24 +768,25 @@ def drive_strips(kind, drain, gate, source, total):
 
 
 def drive_block(drawing, side):
-    """The inverters that drive one bank, and for the outn bank the trim complements, as two rows with trunks."""
+    """The inverters that drive one bank, as two rows with trunks. The outn bank's inverters are gated by the outp
+    bank's drive nodes, which carry the complements of the trim bits."""
     rows = []
     for kind, rail in (("n", "VSS"), ("p", "VDD")):
         strips = []
-        gate = "TRIM" if side == "outp" else "trimb"
-        if side == "outn":
-            strips += [Strip(kind, 420 if kind == "n" else 840, [rail, (f"TRIM{bit}", 150), f"trimb{bit}"])
-                       for bit in range(7)]
         for bit in range(7):
-            strips += drive_strips(kind, f"{side}_drive{bit}", f"{gate}{bit}", rail, 420 << bit)
+            gate = f"TRIM{bit}" if side == "outp" else f"outp_drive{bit}"
+            strips += drive_strips(kind, f"{side}_drive{bit}", gate, rail, 420 << bit)
         rows.append(Row(kind, strips))
     drives = [f"{side}_drive{bit}" for bit in range(7)]
     trims = [f"TRIM{bit}" for bit in range(7)]
-    complements = [f"trimb{bit}" for bit in range(7)] if side == "outn" else []
-    order = complements + trims + drives + ["VSS", "VDD"]
+    gates = [f"outp_drive{bit}" for bit in range(7)]
+    # the outn block's gate trunks line up with the outp block's drive trunks, and each outp drive node crosses the
+    # banks on one straight metal 3 line
+    order = trims + drives if side == "outp" else drives + trims + gates
+    order += ["VSS", "VDD"]
     exported = trims + ["VSS", "VDD"]
     trunk_x, top, right, _, tracks = block(drawing, rows, exported, order)
-    return trunk_x, top, tracks, order
+    return trunk_x, top, tracks
 
 
 def comparator(layout):
@@ -826,15 +828,15 @@ def comparator(layout):
     low = min(min(levels), bank_y + unit_gate(0, 0)) - 300
     high = max(max(levels), bank_y + unit_gate(BANDS - 1, BAND_GATES - 1) + UNIT_LENGTH) + 300
 
-    # drive blocks below (outp bank) and above (outn bank); their trim, ground and supply trunks line up
+    # drive blocks below (outp bank) and above (outn bank); their trim, ground and supply trunks line up, and so do
+    # the outp drive trunks
     drive_x = {}
     drive_top = {}
     placements = {}
     for side in ("outp", "outn"):
         scratch = db.Layout()
-        x_probe, top_probe, tracks_probe, order_probe = drive_block(Drawing(scratch, scratch.create_cell("probe")), side)
-        trunk_first = x_probe[order_probe[7 if side == "outn" else 0]]
-        dx = first_trunk - trunk_first
+        x_probe, top_probe, tracks_probe = drive_block(Drawing(scratch, scratch.create_cell("probe")), side)
+        dx = first_trunk - x_probe["TRIM0"]
         if side == "outp":
             dy = bank_y + bit_line_x("outp", 0) - 1200 - top_probe
         else:
@@ -852,17 +854,20 @@ def comparator(layout):
     bank = drawing.moved(db.Trans(1, False, bank_x, bank_y))
     trim_array(bank, (low - bank_y, high - bank_y), drive_reach, reach(drive_x["outp"]["VSS"]))
 
-    # drive trunks up and down to the bit lines, trim and rail trunks joined across the banks
-    for side in ("outp", "outn"):
-        dx, dy, block_top, block_tracks = placements[side]
-        for bit in range(7):
-            net = f"{side}_drive{bit}"
-            x = drive_x[side][net]
-            y = bank_y + bit_line_x(side, bit)
-            if side == "outp":
-                drawing.box("met3", x - TRUNK_WIDTH // 2, dy + max(block_tracks[net]), x + TRUNK_WIDTH // 2, y + 200)
-            else:
-                drawing.box("met3", x - TRUNK_WIDTH // 2, y - 200, x + TRUNK_WIDTH // 2, dy + min(block_tracks[net]))
+    # drive trunks to the bit lines, the outp ones on to the outn block's gates, and trim and rail trunks joined
+    # across the banks
+    _, low_dy, _, low_tracks = placements["outp"]
+    _, high_dy, _, high_tracks = placements["outn"]
+    for bit in range(7):
+        net = f"outp_drive{bit}"
+        x = drive_x["outp"][net]
+        assert x == drive_x["outn"][net]
+        drawing.box("met3", x - TRUNK_WIDTH // 2, low_dy + max(low_tracks[net]), x + TRUNK_WIDTH // 2,
+                    high_dy + min(high_tracks[net]))
+        net = f"outn_drive{bit}"
+        x = drive_x["outn"][net]
+        y = bank_y + bit_line_x("outn", bit)
+        drawing.box("met3", x - TRUNK_WIDTH // 2, y - 200, x + TRUNK_WIDTH // 2, high_dy + min(high_tracks[net]))
     joined = [f"TRIM{bit}" for bit in range(7)] + ["VSS", "VDD"]
     for net in joined:
         x = drive_x["outp"][net]
