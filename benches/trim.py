@@ -15,10 +15,10 @@ STEEPEST = 3e-3
 # of 72 uV rms beside a residual sigma near 1.3 mV) and the end codes to under 1 mV
 CLOCKS = {"calibration": 7, "trimmed": 6, "level127": 7, "level0": 6, "level64": 7, "level63": 6}
 # the mean step above the calibrated code grows with the input pair's effective gate voltage from the bottom tap to
-# the top; in every sample and corner of the trim bench in the CI run of bc8a356 it lay between 1.15 times the
-# lower and 0.9 times the upper of these bounds at every position (mV a code, by position, straight between them),
-# so code 127 is searched within them
-UP_STEP_BOUNDS = {1: (0.45, 1.05), 8: (0.65, 1.4), 16: (0.9, 1.7), 24: (1.05, 1.9), 31: (1.15, 2.2)}
+# the top; in every sample and corner of the trim bench in the CI run of bc8a356 (3 um tail) and in the first ss_cold
+# sample with the 2.25 um tail it lay above 1.25 times the lower and below 0.9 times the upper of these bounds at every
+# position (mV a code, by position, straight between them), so code 127 is searched within them
+UP_STEP_BOUNDS = {1: (0.4, 1.05), 8: (0.55, 1.4), 16: (0.7, 1.7), 24: (0.8, 1.9), 31: (0.85, 2.2)}
 # code 0 lies below the calibrated level by the code times the mean step above that code, scaled within this span:
 # the mean step below each calibrated code was 0.88 to 1.00 of the one above it in every sample and corner of the
 # trim bench in the CI run of bc8a356

@@ -232,3 +232,35 @@ A third front end was designed after the two attempts in the design failures: a 
      - none.
 
 Checked without a fault: the net charge drawn from a tap each clock (zero in steady state, about 1 to 1.5 fC each way, 0.2 mV or less on 9 pF), the input current for the datasheet (80 to 112 uA average, 1.7 to 2.5 mA peaks, the bus back within 0.1 mV 50 ps before the edge), VIN at 0.8 V against the top tap, the other devices at 1.9 V, start-up from power-up in either phase and after a long hold, the order of the local edges at position 1 at the three corners (PHS to PHE 97, 112 and 143 ps), changes of mode, the replica resistor's mismatch (0.05 to 0.1 mV), noise (about 0.6 mV), the trim step and range on the smaller hold capacitors, the decision time at ss_cold and the random aperture from mismatch (2 to 3 ps). Not checked: the fs and sf corners, the fast-and-hot crossing at 1.7 V and the n-well capacitance of the boosted node.
+
+Review of the chained trim drive
+--------------------------------
+
+The tap-side trim bank takes its bits from the VIN-side bank's drive nodes, which carry the complements of TRIM[6:0], so the seven minimum complement inverters of each comparator (14 of its 95 transistors) are gone. The bank brings its drive nodes out as DRIVE[6:0]. The changed plan was reviewed by a reviewer with the specification and the plan alone, who worked the cases by hand from the kit's model card and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-32
+     - A unit of W 0.42 um and L 0.2 um switches about 0.47 fF rather than the plan's 0.3 fF, because the overlaps stay in both states. With 88 fF of load and Veff 0.6 V the step at the top tap is about 3.2 mV. This predates the chained drive.
+     - serious
+     - Settle the unit with the step measured at every tap and corner, together with the carry.
+     - trim bench (trim_step, listed in signoff/pending with its attempts); slice bench (step at the top tap).
+   * - DR-33
+     - The tap-side inverters sit at the far end of the VIN-side drive nets. At bit 6 the 64 units draw about 1 mA on a precharge edge, so a 70 ohm strap adds about 34 mV to the 30 to 40 mV kick at the driver. Bit 0 is held by one minimum inverter, and about 9 fF of coupling from OUTP or OUTN along its route would lift it to the NMOS threshold at ff_hot.
+     - minor
+     - Keep each drive net under 130 ohm end to end and its coupling to OUTP and OUTN under 2 fF.
+     - slice layout. Each outp drive net runs as one straight metal 3 line across the banks to the outn drive block, at most 23 ohm from the farthest driver finger to that block and 43 ohm more to its farthest gate, estimated from the drawn geometry and the kit's sheet and via resistances, because the extraction is capacitance only. The extracted coupling to outp is 0.06 to 1.08 fF for bits 0 to 5 and 2.14 fF for bit 6, whose 2.10 fF were already there before the change, beside the bank's own 64 unit gates. Bit 6 is held by 64 inverters, so its coupled charge a minimum inverter is smaller than bit 0's. Bit 6 stays over the 2 fF rule until the bank's inner drive lines are redrawn. The decide bench on the extracted slice covers the whole.
+   * - DR-34
+     - Ports named D and B inside the bank read like the core's D[4:0] and the encoder's B[4:0] in a probe of a core deck.
+     - minor
+     - The new ports are named DRIVE[6:0].
+     - cells/nevka_trimbank.spice.
+
+Checked without a fault: the polarity at codes 0, 63, 64 and 127, the kick of the VIN-side units into their drive nodes (63 to 78 fC at bit 6 and 30 to 40 mV at the driver, at least six times below the tap-side inverter's threshold at every corner), a code change at ss_cold (about 0.25 ns for both banks against the 2 ns before the sampling edge), the equal load of the two banks at every code (under 0.2% of a step), and the power, mismatch and noise of the chain. The saving in simulation cost is taken from measured clocks in the README.

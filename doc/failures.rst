@@ -55,6 +55,8 @@ Trim step too coarse across the middle carry
 --------------------------------------------
 The step from code 63 to 64 reaches 2.5 to 3.3 mV at some comparators with mismatch on, against a mean step of at most 1.7 mV. The 64-unit bit and the sum of the six lower bits do not match, so the carry adds their difference to one unit. The trim_step row stays open. Larger units, or a segmented upper bit, will narrow it.
 
+The third attempt narrowed the amplifier's tail from 3 um to 2.25 um. The tail limits the current at the upper taps, where the step is coarsest, and sets it far less at the bottom taps, where the input pair's own gate voltage does. On the first ss_cold sample (trim bench, schematic) the largest step fell from 2.91 mV to 2.46 mV at 2.5 um and 2.00 mV at 2.25 um, while the smallest range fell from 32.97 mV to 32.11 mV and 31.58 mV. The slice bench at ss_cold gave a decision time of 1.30 ns at the bottom tap against 1.18 ns with the 3 um tail. The cells use 2.25 um.
+
 Power over the limit
 --------------------
 The whole core takes 7.14 mW at tt and 200 MS/s against 6 mW. About 3.3 mW is the clock driver with 2.2 pF of phase load, most of it the sampler's PMOS gates on PHSB, and the 31 amplifiers swing both outputs rail to rail every clock. The power row stays open.

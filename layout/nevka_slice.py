@@ -809,7 +809,7 @@ def comparator(layout):
                     + sampler_gates("n", 2500, 3000, 150, 4, 2), lvt=True))
 
     # tail right above the input pair, test-mode inverter
-    rows.append(Row("n", [Strip("n", 3000, ["tail", ("PHE", 150), "VSS"]), Strip("n", 420, ["tmb", ("TM", 150), "VSS"])]))
+    rows.append(Row("n", [Strip("n", 2250, ["tail", ("PHE", 150), "VSS"]), Strip("n", 420, ["tmb", ("TM", 150), "VSS"])]))
 
     exported = ["VIN", "REF", "PHS", "PHSB", "PHE", "TM", "VDD", "VSS", "inp", "inn"]
     order = ["VSS", "inp", "VDD", "inn", "TM"]
