@@ -19,7 +19,9 @@ ss_res_low    ss       1.7 V   0 C          low
 Results
 -------
 
-Schematic simulations of the cells as committed in 9f13fed (unchanged since), with their estimated wire loads, mismatch off, made by `signoff sim crossings/nevka.toml` on the slice, noise and convert benches. The trim and timestep benches were not run at the crossings, and nothing here is from an extracted layout.
+Schematic simulations of the cells as committed in 9f13fed, with their estimated wire loads, mismatch off, made by `signoff sim crossings/nevka.toml` on the slice, noise and convert benches. The trim and timestep benches were not run at the crossings, and nothing here is from an extracted layout.
+
+The cells have changed since: the tap-side trim bank takes its bits from the VIN-side bank's drive nodes (34b1ced), and the amplifier's tail is 2.25 um wide instead of 3 um (3efa0b8). The crossings have not been run again on them, so the figures below are of the earlier cells.
 
 ========================================  ===========  ========  ========  ==========  ===========  ===========
 figure                                    limit        ss_cold   ss_hot    ff_hot      ff_res       ss_res

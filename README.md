@@ -21,59 +21,59 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| decision time, 2 mV, bottom tap, code 127 | at most 2.0 ns | 0.77 ns | 1.18 ns | 0.54 ns | slice |
-| trim step, top tap | at most 2.5 mV | 1.54 mV | 1.34 mV | 1.82 mV | slice |
-| trim range, bottom tap | at least 30 mV | 38.6 mV | 32.9 mV | 50.0 mV | slice |
-| largest trim step, 31 taps | at most 2.5 mV | 2.54 mV (open) | 2.85 mV (open) | 2.48 mV | trim |
-| smallest trim range, 31 taps | at least 30 mV | 38.7 mV | 32.6 mV | 50.7 mV | trim |
-| offset sigma before trim | reported | 5.8 to 8.2 mV | not run | not run | trim |
-| residual offset sigma | at most 2 mV | 1.30 mV | not run | not run | trim |
-| DNL from trimmed levels | within 0.5 LSB | 0.08 LSB | 0.05 LSB | 0.06 LSB | trim |
-| residual offset sigma, trimmed once, far ends of supply and temperature (project row) | at most 2 mV | 1.68 mV | 1.96 mV | 1.87 mV | trim |
-| DNL, trimmed once, far ends of supply and temperature (project row) | within 0.5 LSB | 0.22 LSB | 0.26 LSB | 0.22 LSB | trim |
+| decision time, 2 mV, bottom tap, code 127 | at most 2.0 ns | 0.86 ns | 1.30 ns | 0.59 ns | slice |
+| trim step, top tap | at most 2.5 mV | 1.27 mV | 1.21 mV | 1.50 mV | slice |
+| trim range, bottom tap | at least 30 mV | 36.3 mV | 31.8 mV | 46.2 mV | slice |
+| largest trim step, 31 taps | at most 2.5 mV | 1.94 mV | 2.42 mV | 2.10 mV | trim |
+| smallest trim range, 31 taps | at least 30 mV | 36.6 mV | 31.6 mV | 46.8 mV | trim |
+| offset sigma before trim | reported | 5.6 to 7.0 mV | not run | not run | trim |
+| residual offset sigma | at most 2 mV | 1.25 mV | not run | not run | trim |
+| DNL from trimmed levels | within 0.5 LSB | 0.06 LSB | 0.06 LSB | 0.06 LSB | trim |
+| residual offset sigma, trimmed once, far ends of supply and temperature (project row) | at most 2 mV | 1.40 mV | 1.97 mV | 1.77 mV | trim |
+| DNL, trimmed once, far ends of supply and temperature (project row) | within 0.5 LSB | 0.18 LSB | 0.23 LSB | 0.20 LSB | trim |
 | DNL from trimmed levels at 250 MS/s (stretch) | within 0.5 LSB | 0.07 LSB | not run | not run | trim |
-| input-referred noise, top tap (estimate) | at most 1 mV | 0.44 mV | 0.39 mV | 0.53 mV | noise |
+| input-referred noise, top tap (estimate) | at most 1 mV | 0.43 mV | 0.38 mV | 0.52 mV | noise |
 | missing codes, full-scale staircase | none | 0 | 0 | 0 | convert |
 | code reversals, rising staircase | none | 0 | 0 | 0 | convert |
-| power at 200 MS/s | at most 6 mW at tt | 7.32 mW (open) | not judged | not judged | convert |
-| test-mode to conversion shift, 31 positions (project row) | at most 1 mV | 22.5 mV (open) | 16.6 mV (open) | 29.5 mV (open) | convert |
-| aperture spread, 31 positions (project row) | at most 60 ps | 102.4 ps (open) | 196.1 ps (open) | 44.8 ps | convert |
-| decisions against a 5 ps run (project row) | within 0.2 mV | 0.015 mV | 0 mV | 0 mV | timestep |
+| power at 200 MS/s | at most 6 mW at tt | 7.29 mW (open) | not judged | not judged | convert |
+| test-mode to conversion shift, 31 positions (project row) | at most 1 mV | 22.5 mV (open) | 16.6 mV (open) | 29.4 mV (open) | convert |
+| aperture spread, 31 positions (project row) | at most 60 ps | 102.6 ps (open) | 196.1 ps (open) | 44.7 ps | convert |
+| decisions against a 5 ps run (project row) | within 0.2 mV | 0.005 mV | 0 mV | 0.10 mV | timestep |
 
-Each figure is from the CI runs of commits 31e3e4c and bc8a356 on clean clones, which gave the same figures (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The Crossings document gives the slice, noise and convert benches at five more corners.
+Each figure is from the CI run of commit 3efa0b8 on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. That run failed only because signoff/pending still listed the trim step, which it met; the row was removed and CI was run again on the next commit. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The mismatch draws changed with the chained trim drive, because the comparator lost 14 devices. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The Crossings document gives the slice, noise and convert benches at five more corners, for the cells before the chained trim drive and the 2.25 um tail.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
 ## Layout
 
-The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db alone. The ladder's four segments form one res_high_po strip with the tap decoupling beside it. In each comparator the input pair and the latch's cross-coupled pair are common-centroid quads (ABBA), the two hold capacitors are interleaved MIM halves (inp inn inn inp), and both trim banks form one array of unit capacitors whose bands alternate outp, outn, outp, outn, so the array is its own mirror image with the two outputs swapped. The latch, its output inverters and the set-reset latch of each comparator form one group in the lowest row, wired on local interconnect and metal 1. The bank inverters are drawn as fingers up to 3.36 um wide with the schematic's total width a bit, so the extraction takes another width bin for them than the schematic's 0.42 um units. Every port is labelled on metal in the top cell.
+The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db alone. The ladder's four segments form one res_high_po strip with the tap decoupling beside it. In each comparator the input pair and the latch's cross-coupled pair are common-centroid quads (ABBA), the two hold capacitors are interleaved MIM halves (inp inn inn inp), and both trim banks form one array of unit capacitors whose bands alternate outp, outn, outp, outn, so the array is its own mirror image with the two outputs swapped. The latch, its output inverters and the set-reset latch of each comparator form one group in the lowest row, wired on local interconnect and metal 1. The bank inverters are drawn as fingers up to 3.36 um wide with the schematic's total width a bit, so the extraction takes another width bin for them than the schematic's 0.42 um units. The outn bank's inverters take their inputs from the outp bank's drive nodes, which run as straight metal 3 lines across the banks, so a comparator has no separate trim complement inverters. Every port is labelled on metal in the top cell.
 
 ![slice layout](doc/nevka_slice.png)
 
 | figure | value |
 |---|---|
-| size | 502.65 um x 108.64 um (54,608 um2) |
+| size | 464.33 um x 104.5 um (48,522 um2) |
 | DRC, KLayout's deck and Magic's | no violation |
-| LVS | devices and ports match |
-| extracted wiring (capacitance only) | 4.52 pF in the slice, 29.07 to 29.24 fF on outp and 28.79 to 28.99 fF on outn, 2.5 to 3.2 fF on the latch's set and reset nets |
-| decision time, 2 mV, bottom tap, code 127, extracted | 0.91 ns at tt, 1.40 ns at ss_cold, 0.65 ns at ff_hot |
+| LVS | devices and ports match (340 devices, 44 ports) |
+| extracted wiring (capacitance only) | 4.00 pF in the slice, and 29.16 to 29.31 fF on outp and 28.92 to 29.10 fF on outn with the 3 um tail of 19380c9 |
+| decision time, 2 mV, bottom tap, code 127, extracted | 0.99 ns at tt, 1.54 ns at ss_cold, 0.71 ns at ff_hot |
 
-The decision times are from `signoff run signoff/slice.toml` in the same CI runs, on the extracted slice, and the size and wiring figures from the extraction in a `signoff run signoff/slice.toml` of commit 9502ff6, whose layout is the same. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
+The size, the total wiring and the decision times are from `signoff run signoff/slice.toml` of commit 3efa0b8 on the extracted slice, before its CI run. The outp and outn figures are from the extraction of 19380c9, whose layout differs only in the tail's width. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
 
 ## Cost
 
-Figures from the CI runs of 31e3e4c and bc8a356 on clean clones (`make test`, five jobs on eight cores), whose simulations are the same. The whole CI run took 58 and 64 minutes, and the machine's memory in use peaked at 13.5 GB both times. A clock of the array is bound by memory traffic. It took 7.1 s of CPU running alone, and 11.1 to 13.8 s beside four other jobs.
+Figures from the CI run of 3efa0b8 on a clean clone (`make test`, five jobs on eight cores). The whole `make test` took 49 minutes of wall time and 192 core-minutes of CPU. The core's sign-off run took 183 core-minutes (10,992 s user, 46 minutes of wall time) and the slice's 8.
 
 | bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
 |---|---|---|---|---|---|
-| trim | ladder and 31 comparators, each with its own input | 57 (27 for samples 4 and 5 at tt, 19 at 250 MS/s) | 14 | 11.1 to 13.8 s | 122 and 134 min |
-| convert | nevka_core | 110 | 3 | 13.4 to 16.8 s | 80 and 88 min |
-| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 0.9 to 1.2 s | 3.7 and 4.3 min, and about 4 for the fault |
-| noise | one comparator, .noise | 2 | 3 | | 0.15 min |
-| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.2 to 2.9 s and 0.6 to 0.9 s | 2.3 and 2.5 min |
-| decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | about 10 s | about 10 min |
+| trim | ladder and 31 comparators, each with its own input | 52 (26 for samples 4 and 5 at tt, 18 at 250 MS/s) | 14 | 9.4 to 11.3 s | 103 min |
+| convert | nevka_core | 110 | 3 | 12.3 to 13.2 s | 71 min |
+| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 0.85 to 1.07 s | 3.9 min, and about 4 for the fault |
+| noise | one comparator, .noise | 2 | 3 | | 0.2 min |
+| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.9 to 3.3 s and 0.65 to 1.08 s | 2.7 min |
+| decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | | most of the slice's 8 min |
 
-The core's sign-off run took 212 and 233 core-minutes of CPU (12,735 and 14,007 s user, 54 and 59 minutes of wall time) and the slice's 12, so 224 and 246 in all. That is over the 200 that the whole sign-off run may take and the 140 planned for the benches, so a two-core machine would need about two hours. The trim bench is the largest share. Its 14 runs are fixed by the locked sample counts, each full run is 50 decisions of a 3,100-device deck, and looser transient settings reversed decisions (Design failures, Looser transient settings). Samples 4 and 5 at tt serve only the residual, the DNL and the code-64 spread, because the other trim rows take three samples.
+The 192 core-minutes are within the 200 that the whole sign-off run may take, so a two-core machine needs about 100 minutes, but over the 140 planned for the benches, which leaves 8 rather than 60 for the model, the logic and its flow. Against the CI runs of 31e3e4c and bc8a356 (224 and 246 core-minutes) three changes cut the cost. The comparator lost its seven trim complement inverters (14 of 95 transistors), because the tap-side bank takes its bits from the VIN-side bank's drive nodes, which took a clock of the array from 11.6 to 10.0 s in two trim runs side by side at ss_cold. The trim bench predicts the code-127 window from bounds of the mean step at each position and the code-0 window from the code-127 level, and reads the trimmed and far levels in six steps, which takes a full run from 57 to 52 clocks. Glibc puts the simulator's heap on transparent huge pages, which saved about a tenth of a clock's CPU alone and nothing measurable beside four other jobs. A clock of the array is still bound by the model evaluation of about 2,550 transistors whose model cards are each their own, and looser transient settings reversed decisions (Design failures, Looser transient settings). Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert job.
 
 ## Use
 
