@@ -55,7 +55,7 @@ Trim step too coarse across the middle carry
 --------------------------------------------
 The step from code 63 to 64 reaches 2.5 to 3.3 mV at some comparators with mismatch on, against a mean step of at most 1.7 mV. The 64-unit bit and the sum of the six lower bits do not match, so the carry adds their difference to one unit. The trim_step row stays open. Larger units, or a segmented upper bit, will narrow it.
 
-The third attempt narrowed the amplifier's tail from 3 um to 2.25 um. The tail limits the current at the upper taps, where the step is coarsest, and sets it far less at the bottom taps, where the input pair's own gate voltage does. On the first ss_cold sample (trim bench, schematic) the largest step fell from 2.91 mV to 2.46 mV at 2.5 um and 2.00 mV at 2.25 um, while the smallest range fell from 32.97 mV to 32.11 mV and 31.58 mV. The slice bench at ss_cold gave a decision time of 1.30 ns at the bottom tap against 1.18 ns with the 3 um tail. The cells use 2.25 um.
+The third attempt narrowed the amplifier's tail from 3 um to 2.25 um. The tail limits the current at the upper taps, where the step is coarsest, and sets it far less at the bottom taps, where the input pair's own gate voltage does. On the first ss_cold sample (trim bench, schematic) the largest step fell from 2.91 mV to 2.46 mV at 2.5 um and 2.00 mV at 2.25 um, while the smallest range fell from 32.97 mV to 32.11 mV and 31.58 mV. The slice bench at ss_cold gave a decision time of 1.30 ns at the bottom tap against 1.18 ns with the 3 um tail. The cells use 2.25 um. In the CI runs of 3efa0b8 and ca39348 the largest step over three samples was 1.94 mV at tt, 2.42 mV at ss_cold and 2.10 mV at ff_hot, and the smallest range 31.6 mV at ss_cold, so the trim_step row is met. The extracted slice decides in 1.54 ns at ss_cold.
 
 Power over the limit
 --------------------

@@ -40,7 +40,7 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | aperture spread, 31 positions (project row) | at most 60 ps | 102.6 ps (open) | 196.1 ps (open) | 44.7 ps | convert |
 | decisions against a 5 ps run (project row) | within 0.2 mV | 0.005 mV | 0 mV | 0.10 mV | timestep |
 
-Each figure is from the CI run of commit 3efa0b8 on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), a schematic simulation of the cells with estimated wire loads; the noise figure is an estimate from .noise. That run failed only because signoff/pending still listed the trim step, which it met; the row was removed and CI was run again on the next commit. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The mismatch draws changed with the chained trim drive, because the comparator lost 14 devices. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The Crossings document gives the slice, noise and convert benches at five more corners, for the cells before the chained trim drive and the 2.25 um tail.
+Each figure is from the CI runs of commits 3efa0b8 and ca39348 on clean clones, which gave the same figures (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), a schematic simulation of the cells with estimated wire loads. The noise figure is an estimate from .noise. The run of 3efa0b8 failed only because signoff/pending still listed the trim step, which it met. The row was removed in ca39348, whose run exited 0. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The mismatch draws changed with the chained trim drive, because the comparator lost 14 devices. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The Crossings document gives the slice, noise and convert benches at five more corners, for the cells before the chained trim drive and the 2.25 um tail.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
@@ -56,24 +56,24 @@ The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db al
 | DRC, KLayout's deck and Magic's | no violation |
 | LVS | devices and ports match (340 devices, 44 ports) |
 | extracted wiring (capacitance only) | 4.00 pF in the slice, and 29.16 to 29.31 fF on outp and 28.92 to 29.10 fF on outn with the 3 um tail of 19380c9 |
-| decision time, 2 mV, bottom tap, code 127, extracted | 0.99 ns at tt, 1.54 ns at ss_cold, 0.71 ns at ff_hot |
+| decision time, 2 mV, bottom tap, code 127, extracted | 1.00 ns at tt, 1.54 ns at ss_cold, 0.71 ns at ff_hot |
 
-The size, the total wiring and the decision times are from `signoff run signoff/slice.toml` of commit 3efa0b8 on the extracted slice, before its CI run. The outp and outn figures are from the extraction of 19380c9, whose layout differs only in the tail's width. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
+The decision times are from `signoff run signoff/slice.toml` in the CI runs of 3efa0b8 and ca39348, and the size and total wiring from its extraction in the same runs, all on the extracted slice. The outp and outn figures are from the extraction of 19380c9, whose layout differs only in the tail's width. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
 
 ## Cost
 
-Figures from the CI run of 3efa0b8 on a clean clone (`make test`, five jobs on eight cores). The whole `make test` took 49 minutes of wall time and 192 core-minutes of CPU. The core's sign-off run took 183 core-minutes (10,992 s user, 46 minutes of wall time) and the slice's 8.
+Figures from the CI runs of 3efa0b8 and ca39348 on clean clones (`make test`, five jobs on eight cores), whose simulations are the same. The whole `make test` took 49 and 42 minutes of wall time and 192 and 161 core-minutes of CPU, and the machine's memory in use peaked at 11.8 GB (ca39348). The core's sign-off run took 183 and 153 core-minutes and the slice's 8. The two runs differ by the machine's own speed, which drifted by about a sixth between them.
 
 | bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
 |---|---|---|---|---|---|
-| trim | ladder and 31 comparators, each with its own input | 52 (26 for samples 4 and 5 at tt, 18 at 250 MS/s) | 14 | 9.4 to 11.3 s | 103 min |
-| convert | nevka_core | 110 | 3 | 12.3 to 13.2 s | 71 min |
-| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 0.85 to 1.07 s | 3.9 min, and about 4 for the fault |
-| noise | one comparator, .noise | 2 | 3 | | 0.2 min |
-| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.9 to 3.3 s and 0.65 to 1.08 s | 2.7 min |
+| trim | ladder and 31 comparators, each with its own input | 52 (26 for samples 4 and 5 at tt, 18 at 250 MS/s) | 14 | 7.1 to 11.3 s | 103 and 87 min |
+| convert | nevka_core | 110 | 3 | 9.8 to 13.2 s | 71 and 58 min |
+| slice | one slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 0.72 to 1.07 s | 3.9 and 3.0 min, and about as much for the fault |
+| noise | one comparator, .noise | 2 | 3 | | 0.1 to 0.2 min |
+| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.6 to 3.3 s and 0.46 to 1.08 s | 2.7 and 1.7 min |
 | decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | | most of the slice's 8 min |
 
-The 192 core-minutes are within the 200 that the whole sign-off run may take, so a two-core machine needs about 100 minutes, but over the 140 planned for the benches, which leaves 8 rather than 60 for the model, the logic and its flow. Against the CI runs of 31e3e4c and bc8a356 (224 and 246 core-minutes) three changes cut the cost. The comparator lost its seven trim complement inverters (14 of 95 transistors), because the tap-side bank takes its bits from the VIN-side bank's drive nodes, which took a clock of the array from 11.6 to 10.0 s in two trim runs side by side at ss_cold. The trim bench predicts the code-127 window from bounds of the mean step at each position and the code-0 window from the code-127 level, and reads the trimmed and far levels in six steps, which takes a full run from 57 to 52 clocks. Glibc puts the simulator's heap on transparent huge pages, which saved about a tenth of a clock's CPU alone and nothing measurable beside four other jobs. A clock of the array is still bound by the model evaluation of about 2,550 transistors whose model cards are each their own, and looser transient settings reversed decisions (Design failures, Looser transient settings). Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert job.
+Both runs are within the 200 core-minutes that the whole sign-off run may take, so a two-core machine needs about 80 to 100 minutes, but over the 140 planned for the benches, which leaves 8 to 40 rather than 60 for the model, the logic and its flow. Against the CI runs of 31e3e4c and bc8a356 (224 and 246 core-minutes) three changes cut the cost. The comparator lost its seven trim complement inverters (14 of 95 transistors), because the tap-side bank takes its bits from the VIN-side bank's drive nodes, which took a clock of the array from 11.6 to 10.0 s in two trim runs side by side at ss_cold. The trim bench predicts the code-127 window from bounds of the mean step at each position and the code-0 window from the code-127 level, and reads the trimmed and far levels in six steps, which takes a full run from 57 to 52 clocks. Glibc puts the simulator's heap on transparent huge pages, which saved about a tenth of a clock's CPU alone and nothing measurable beside four other jobs. A clock of the array is still bound by the model evaluation of about 2,550 transistors whose model cards are each their own, and looser transient settings reversed decisions (Design failures, Looser transient settings). Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert job.
 
 ## Use
 
