@@ -148,3 +148,11 @@ The decide bench found the code-127 level on the first decision of each transien
 Shorter trim units at the upper positions
 -----------------------------------------
 The trim step grows from 0.64 mV at position 1 to 1.55 mV at position 31 (tt, first sample) with the input pair's effective gate voltage, so the middle carry's error matters most at the upper positions. Units 0.15 um long instead of 0.2 um at positions 13 to 31 brought the mean step at position 31 down to 1.07 mV at ss_cold, but the step across the middle carry reached 4.14 mV in the first sample, because the shorter units mismatch more. The cells keep the 0.2 um units.
+
+Code-127 windows below the narrower tail's steps
+------------------------------------------------
+The code-127 search windows of the trim bench came from bounds of the mean step at each position, taken from the CI run of bc8a356 with the 3 um tail. With the 2.25 um tail the step at position 31 fell to 0.94 of the lower bound in the first ss_cold sample, so the search found those levels at the window's edge and widened, which cost seven more clocks (59 instead of 52). The lower bounds were lowered to cover both tails with at least 25% margin, and the CI runs of 3efa0b8 and ca39348 took 52 clocks in every full run.
+
+Bit-6 drive net beside the bank's unit gates
+--------------------------------------------
+The review of the chained trim drive asked for under 2 fF of coupling from outp or outn to every drive net. The extracted slice gives 2.14 fF from outp to the outp bank's bit-6 drive net, of which 2.10 fF were there before the change, where the net runs beside its own 64 unit gates inside the bank. The new route across the banks adds at most 0.06 fF. It stays open until the bank's inner drive lines are redrawn.

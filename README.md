@@ -73,7 +73,7 @@ Figures from the CI runs of 3efa0b8 and ca39348 on clean clones (`make test`, fi
 | timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.6 to 3.3 s and 0.46 to 1.08 s | 2.7 and 1.7 min |
 | decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | | most of the slice's 8 min |
 
-Both runs are within the 200 core-minutes that the whole sign-off run may take, so a two-core machine needs about 80 to 100 minutes, but over the 140 planned for the benches, which leaves 8 to 40 rather than 60 for the model, the logic and its flow. Against the CI runs of 31e3e4c and bc8a356 (224 and 246 core-minutes) three changes cut the cost. The comparator lost its seven trim complement inverters (14 of 95 transistors), because the tap-side bank takes its bits from the VIN-side bank's drive nodes, which took a clock of the array from 11.6 to 10.0 s in two trim runs side by side at ss_cold. The trim bench predicts the code-127 window from bounds of the mean step at each position and the code-0 window from the code-127 level, and reads the trimmed and far levels in six steps, which takes a full run from 57 to 52 clocks. Glibc puts the simulator's heap on transparent huge pages, which saved about a tenth of a clock's CPU alone and nothing measurable beside four other jobs. A clock of the array is still bound by the model evaluation of about 2,550 transistors whose model cards are each their own, and looser transient settings reversed decisions (Design failures, Looser transient settings). Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert job.
+Both runs are within the 200 core-minutes that the whole sign-off run may take, so a two-core machine needs about 80 to 100 minutes, but over the 140 planned for the benches, which leaves 8 to 40 rather than 60 for the model, the logic and its flow. Against the CI runs of 31e3e4c and bc8a356 (224 and 246 core-minutes) three changes cut the cost. The comparator lost its seven trim complement inverters (14 of 95 transistors), because the tap-side bank takes its bits from the VIN-side bank's drive nodes, which took a clock of the array from 11.6 to 10.0 s in two direct runs of the trim bench side by side (schematic, ss_cold, first sample). The trim bench predicts the code-127 window from bounds of the mean step at each position and the code-0 window from the code-127 level, and reads the trimmed and far levels in six steps, which takes a full run from 57 to 52 clocks. Glibc puts the simulator's heap on transparent huge pages, which saved about a tenth of a clock's CPU alone and nothing measurable beside four other jobs. A clock of the array is still bound by the model evaluation of about 2,550 transistors whose model cards are each their own, and looser transient settings reversed decisions (Design failures, Looser transient settings). Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert job.
 
 ## Use
 
