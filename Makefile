@@ -12,9 +12,9 @@ JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), int(20
 # same figures; five jobs of the four-clock deck showed no difference within the drift
 export GLIBC_TUNABLES = glibc.malloc.hugetlb=1
 
-.PHONY: all cells layout convert test unit signoff pending bench crossings clean
+.PHONY: all cells layout extract convert test unit signoff pending bench crossings clean
 
-all: cells layout convert
+all: cells layout extract convert
 
 cells:
 	$(PYTHON) tools/generate_cells.py build/cells
@@ -24,18 +24,26 @@ layout: build/gds/nevka_slice.gds
 build/gds/nevka_slice.gds: layout/nevka_slice.py
 	$(PYTHON_EXE) layout/nevka_slice.py $@
 
+# Magic's extraction through signoff, with the bank's unit devices merged: 1,884 transistors become 328, which took
+# the slice bench from 8.7 s to 1.5 s a clock at tt with the same figures
+extract: build/pex/nevka_slice.spice
+
+build/pex/nevka_slice.spice: build/gds/nevka_slice.gds tools/merge_parallel.py tools/generate_cells.py $(wildcard cells/*.spice) | cells
+	signoff extract -D pex= $(SLICE) nevka_slice
+	$(PYTHON) tools/merge_parallel.py build/extracted/nevka_slice.spice $@
+
 convert:
 	signoff sim $(CONFIG) convert --corner tt
 
-bench:
+bench: cells extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # each block's shortest bench at the crossings of the ranges, outside CI; the Crossings document records the results
 CROSSINGS := ss_cold_1v9,ss_hot,ff_hot_1v7,ff_res_high,ss_res_low
-crossings: cells
+crossings: cells extract
 	signoff sim crossings/nevka.toml slice noise convert --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
-test: cells layout unit pending signoff
+test: cells layout extract unit pending signoff
 
 unit:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; echo "unit tests: $$(( $$(date +%s) - start )) s"; exit $$status

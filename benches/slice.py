@@ -7,8 +7,9 @@ from nevka import bench, measure
 
 OVERDRIVE = 2e-3
 STEEPEST = 3e-3  # largest trim step a code, for the windows of the end codes
-# phase pin charge of one slice over a full swing at the typical corner, standing in for the seven others
-OTHER_SLICE_F = {"phs": 43e-15, "phsb": 143e-15, "phe": 37e-15}
+# the seven other slices: charge into each phase pin of the drawn slice on its rising edge, over VDD, at tt with
+# the phases in their conversion order; most of it is the phase lines' coupling to each other
+OTHER_SLICE_F = {"phs": 215e-15, "phsb": 221e-15, "phe": 169e-15}
 MOST_CLOCKS = 80
 
 
@@ -105,7 +106,9 @@ class Slice:
 
 def slice_bench():
     run = bench.conditions()
-    bench.source("schematic simulation, decisions at consecutive clocks")
+    netlist = {"extracted": "extracted slice (capacitance only)", "schematic": "schematic of the slice without its wire estimates",
+               None: "schematic simulation"}[bench.view("nevka_slice")]
+    bench.source(f"{netlist}, decisions at consecutive clocks")
     lsb = run.lsb
     figures = {}
     session = None
@@ -126,6 +129,8 @@ def slice_bench():
         tap = (unit.taps() + [high])[position]
         middle = unit.level(position, 64, tap - 0.032, tap + 0.032, 9)
         lowest, highest = unit.trim_ends(position, middle)
+        print(f"{end} tap {tap * 1e3:.2f} mV: levels {lowest * 1e3:.2f}, {middle * 1e3:.2f} and {highest * 1e3:.2f} mV "
+              f"at codes 0, 64 and 127", flush=True)
         if end == "bottom":
             figures["range_mv"] = 1e3 * measure.trim_range([lowest], [middle], [highest])[0]
             trip = unit.level(position, 127, highest - 0.001, highest + 0.001, 6)

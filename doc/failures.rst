@@ -156,3 +156,15 @@ The code-127 search windows of the trim bench came from bounds of the mean step 
 Bit-6 drive net beside the bank's unit gates
 --------------------------------------------
 The review of the chained trim drive asked for under 2 fF of coupling from outp or outn to every drive net. The extracted slice gives 2.14 fF from outp to the outp bank's bit-6 drive net, of which 2.10 fF were there before the change, where the net runs beside its own 64 unit gates inside the bank. The new route across the banks adds at most 0.06 fF. It stays open until the bank's inner drive lines are redrawn.
+
+Extracted slice as slow as the array
+------------------------------------
+Magic extracts every unit capacitor of the trim banks and every finger of their inverters as a transistor of its own, 1,884 in the slice against the 340 that LVS compares after merging. On the extracted slice the slice bench took 8.7 s a clock at tt, about as much as the 31-comparator array on the schematic. The extraction is now passed through a merge of identical transistors on the same nets into one instance with m (`make extract`), which keeps their junction areas and perimeters and every wiring capacitance. That leaves 328 transistors, and the same bench took 1.5 s a clock with the same range and step and a decision time within 2 ps.
+
+Trim range of the drawn slice at ss_cold
+----------------------------------------
+With the slice bench on the extracted slice the trim range at the bottom tap is 27.2 mV at ss_cold, against 30 mV and against 31.8 mV on the schematic. The drawn outp and outn carry about 29 fF of wiring each, where the comparator's schematic estimates 5 fF. Of it, 15.7 fF goes to the substrate, mostly from the banks' poly gate columns that run through the rows below their own, and 3.7 fF lies between the two outputs. The load grows by about a fifth, and the range (Veff/2)(dCL/CL) falls with it. Lighter phase loads for the other slices change it by only 0.4 mV. It stays open. Shorter gate columns, or larger units together with a schematic estimate raised to the drawn load, are the two ways left, and both move the array's trim step as well.
+
+Phase lines of the drawn slice
+------------------------------
+The slice bench stood for the other seven slices with 43, 143 and 37 fF on PHS, PHSB and PHE, a slice's gate charge on the schematic. The drawn slice takes 215, 221 and 169 fF on its rising edges at tt, measured with the phases in their conversion order. Most of the difference is the phase lines' coupling to each other (30.7 fF between PHS and PHSB, which swing the opposite way) and to TM. The slice bench now uses the drawn figures, which moved the step at the top at ss_cold from 1.47 mV to 1.06 mV and the decision time from 1.48 ns to 1.54 ns. The core's convert bench still simulates the schematic slices with their estimates, so its power lacks about 2.3 mW at tt by estimate.

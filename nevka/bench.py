@@ -63,8 +63,11 @@ def deck(run, title, parents, body):
     """Write the deck: signoff's header and cells, the parent cells, then the bench."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    supplied = supplied_cells(cells)
     wanted = []
     for parent in parents:
+        if parent in supplied:
+            continue
         for name in PARENTS[parent] + [parent]:
             if name not in wanted:
                 wanted.append(name)
@@ -72,6 +75,34 @@ def deck(run, title, parents, body):
     path = run.folder / f"{title.split()[0]}.sp"
     path.write_text("\n".join([f"* {title}", header, cells, *own, *body, ".end", ""]))
     return path
+
+
+def supplied_cells(netlist):
+    """Subcircuits that signoff's netlist defines, such as a drawn cell's extraction."""
+    return {line.split()[1].lower() for line in netlist.splitlines() if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+
+
+def view(cell):
+    """How signoff supplies a parent cell: "extracted" (flat, kit devices alone), "schematic", or None when the
+    project's own cells with their wire estimates are simulated."""
+    lines, inside, flat = [], False, None
+    for line in Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            inside, flat = True, True
+        elif inside and words and words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words and words[0][0] in "xX":
+            model = [word for word in words[1:] if "=" not in word][-1]
+            flat = flat and model.lower().startswith("sky130_fd_pr__")
+    if flat is None:
+        return None
+    return "extracted" if flat else "schematic"
 
 
 def supplies(run):
@@ -188,7 +219,7 @@ class Clocks:
 
 
 def source(words):
-    """Say where the figures come from: the cells are simulated from their SPICE netlists, no layout yet."""
+    """Say where the figures come from: the schematic, or a drawn cell's extraction."""
     print(f"figures: {words}", flush=True)
 
 

@@ -67,3 +67,31 @@ def test_clock_reads_after_the_evaluate_phase():
     assert clocks.edge_time(0) == pytest.approx(2e-9)
     assert clocks.read_time(3) == pytest.approx(14e-9 + 0.6 * 4e-9)
     assert clocks.read_time(3) - clocks.edge_time(3) > run.period / 2
+
+
+def test_deck_takes_a_drawn_cell_from_signoff(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n.SUBCKT nevka_slice A B\nX0 A B A VSS sky130_fd_pr__nfet_01v8 w=1\n+ l=0.15\n.ends nevka_slice\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    for name, value in ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.view("nevka_slice") == "extracted"
+    assert bench.view("nevka_comparator") is None
+    text = bench.deck(bench.conditions(), "slice test", ["nevka_slice"], ["Xslice a b nevka_slice"]).read_text()
+    assert text.lower().count(".subckt nevka_slice") == 1
+    assert ".subckt nevka_comparator" not in text.lower()
+
+    netlist.write_text("* cells\n")
+    text = bench.deck(bench.conditions(), "slice test", ["nevka_slice"], []).read_text()
+    assert ".subckt nevka_slice" in text.lower() and ".subckt nevka_comparator" in text.lower()
+
+
+def test_hierarchical_slice_from_signoff_is_its_schematic(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt nevka_slice A B\nX0 A B A VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                       "Xc0 A B\n+ nevka_comparator\n.ends nevka_slice\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert bench.view("nevka_slice") == "schematic"
