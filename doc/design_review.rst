@@ -256,7 +256,7 @@ The tap-side trim bank takes its bits from the VIN-side bank's drive nodes, whic
      - The tap-side inverters sit at the far end of the VIN-side drive nets. At bit 6 the 64 units draw about 1 mA on a precharge edge, so a 70 ohm strap adds about 34 mV to the 30 to 40 mV kick at the driver. Bit 0 is held by one minimum inverter, and about 9 fF of coupling from OUTP or OUTN along its route would lift it to the NMOS threshold at ff_hot.
      - minor
      - Keep each drive net under 130 ohm end to end and its coupling to OUTP and OUTN under 2 fF.
-     - slice layout. Each outp drive net runs as one straight metal 3 line across the banks to the outn drive block, at most 23 ohm from the farthest driver finger to that block and 43 ohm more to its farthest gate, estimated from the drawn geometry and the kit's sheet and via resistances, because the extraction is capacitance only. The extracted coupling to outp is 0.06 to 1.08 fF for bits 0 to 5 and 2.14 fF for bit 6, whose 2.10 fF were already there before the change, beside the bank's own 64 unit gates. Bit 6 is held by 64 inverters, so its coupled charge a minimum inverter is smaller than bit 0's. Bit 6 stays over the 2 fF rule until the bank's inner drive lines are redrawn. The decide bench on the extracted slice covers the whole.
+     - slice layout. Each outp drive net runs as one straight metal 3 line across the banks to the outn drive block, at most 23 ohm from the farthest driver finger to that block and 43 ohm more to its farthest gate, estimated from the drawn geometry and the kit's sheet and via resistances, because the extraction is capacitance only. Inside the bank the drive lines run on metal 2 over each row's own contacts, and the extracted coupling of every drive net to outp or outn is at most 1.16 fF in the outp bank and 1.49 fF in the outn bank, both at bit 6. The decide bench on the extracted slice covers the whole.
    * - DR-34
      - Ports named D and B inside the bank read like the core's D[4:0] and the encoder's B[4:0] in a probe of a core deck.
      - minor

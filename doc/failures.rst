@@ -153,6 +153,8 @@ Code-127 windows below the narrower tail's steps
 ------------------------------------------------
 The code-127 search windows of the trim bench came from bounds of the mean step at each position, taken from the CI run of bc8a356 with the 3 um tail. With the 2.25 um tail the step at position 31 fell to 0.94 of the lower bound in the first ss_cold sample, so the search found those levels at the window's edge and widened, which cost seven more clocks (59 instead of 52). The lower bounds were lowered to cover both tails with at least 25% margin, and the CI runs of 3efa0b8 and ca39348 took 52 clocks in every full run.
 
-Bit-6 drive net beside the bank's unit gates
---------------------------------------------
-The review of the chained trim drive asked for under 2 fF of coupling from outp or outn to every drive net. The extracted slice gives 2.14 fF from outp to the outp bank's bit-6 drive net, of which 2.10 fF were there before the change, where the net runs beside its own 64 unit gates inside the bank. The new route across the banks adds at most 0.06 fF. It stays open until the bank's inner drive lines are redrawn.
+Bit-6 drive nets beside the bank's unit gates
+---------------------------------------------
+The review of the chained trim drive asked for under 2 fF of coupling from outp or outn to every drive net. The extracted slice gave 2.14 fF from outp to the outp bank's bit-6 drive net and 2.58 fF from outn to the outn bank's, most of it inside the bank, where each row's local interconnect line crossed its own bank's gate columns between the rows and every contact ran up beside its two gates to reach that line. The drive lines now run on metal 2 straight over each row's own contacts, so a gate is crossed once, over its channel, and only the step across the other bank's band passes over bare poly. Bit 6 then couples 1.16 fF to outp and 1.49 fF to outn.
+
+The first redraw put the row lines on metal 1, which gave 1.14 fF on the outp side but 2.10 fF on the outn side. The lowest row runs parallel to the outn strap on the same layer, and Magic couples facing edges of one layer up to 8 um apart, so that row alone took about 1 fF. On metal 2 the row takes about half of that, and in the lowest row the two lines trade sides, so the outn bank's step across the third band faces away from its strap. A grounded metal 1 line between the strap and the row brought the outn side to 1.17 fF, but it left outn 0.4 to 0.6 fF heavier than outp, and the outp bank's own bit-6 line drawn there as a shield took 2.0 to 2.3 fF from outn itself.

@@ -683,6 +683,40 @@ def via_stack(drawing, x, y):
     drawing.via2(x, y)
 
 
+def drive_line(drawing, side, y0, bit, ends, below=False):
+    """One row's drive line, drawn for the outp side and mirrored for the outn side. It runs on metal 2 over its own
+    bands' contacts, steps out of the row across the other bank's band, above the row or with below set under it,
+    and reaches its bit line on local interconnect under the tap and bit lines."""
+    if side == "outp":
+        def box(layer, left, bottom, right, top):
+            drawing.box(layer, left, y0 + bottom, right, y0 + top)
+        stop = ends[1]
+    else:
+        def box(layer, left, bottom, right, top):
+            drawing.box(layer, BANK_WIDTH - right, y0 + 420 - top, BANK_WIDTH - left, y0 + 420 - bottom)
+        stop = BANK_WIDTH - ends[0]
+    first_gap = band_left(1) - BAND_GAP
+    second_gap = band_left(2) - BAND_GAP
+    inner = (50, 370)
+    outer = (-350, -120) if below else (540, 770)
+    low, high = min(inner[0], outer[0]), max(inner[1], outer[1])
+
+    # each gate is crossed once, over its channel, and only the step crosses bare poly of the other bank
+    box("met2", -450, inner[0], first_gap + 210, inner[1])
+    box("met2", first_gap + 40, low, first_gap + 210, high)
+    box("met2", first_gap + 40, outer[0], second_gap + 560, outer[1])
+    box("met2", second_gap + 390, low, second_gap + 560, high)
+    box("met2", second_gap + 390, inner[0], stop + 145, inner[1])
+
+    # down to local interconnect, which passes under the tap and bit lines
+    box("via1", -365, 135, -215, 285)
+    box("met1", -495, inner[0], -160, 800)
+    box("mcon", -435, 600, -265, 770)
+    x = bit_line_x("outp", bit)
+    box("li", x - 85, 600, -265, 770)
+    box("mcon", x - 85, 600, x + 85, 770)
+
+
 def trim_array(drawing, strap_span, drive_reach, ground_reach):
     """Draws both banks in their own frame: straps below y = 0, rows upward, outp drives to the left, outn drives
     to the right. strap_span is the x range of the straps; drive_reach and ground_reach give the y at which each
@@ -694,7 +728,7 @@ def trim_array(drawing, strap_span, drive_reach, ground_reach):
             for k in range(first, last + 1):
                 column_top[band, k] = index
 
-    # unit strips and their drive lines
+    # unit strips and contact stacks
     line_ends = {}
     for index, (bit, bands) in enumerate(rows):
         y0 = index * BANK_ROW
@@ -705,21 +739,18 @@ def trim_array(drawing, strap_span, drive_reach, ground_reach):
             for k in range(first, last + 2):
                 x = unit_contact(band, k)
                 drawing.box("licon", x - 85, y0 + 125, x + 85, y0 + 295)
-                if side == "outp":
-                    drawing.box("li", x - 85, y0 + 45, x + 85, y0 + 770)
-                else:
-                    drawing.box("li", x - 85, y0 - 350, x + 85, y0 + 375)
+                drawing.box("li", x - 85, y0 + 45, x + 85, y0 + 375)
+                drawing.box("mcon", x - 85, y0 + 125, x + 85, y0 + 295)
+                drawing.box("met1", x - 160, y0 + 50, x + 160, y0 + 370)
+                drawing.via1(x, y0 + 210)
                 ends = line_ends.setdefault((index, side), [x, x])
                 ends[0], ends[1] = min(ends[0], x), max(ends[1], x)
+
+    # drive lines. The row beside the outn strap steps both lines the other way, which keeps the outn bank's step
+    # clear of its own strap.
+    for index, (bit, _) in enumerate(rows):
         for side in ("outp", "outn"):
-            start, stop = line_ends[index, side]
-            x = bit_line_x(side, bit)
-            low, high = (y0 + 600, y0 + 770) if side == "outp" else (y0 - 350, y0 - 180)
-            if side == "outp":
-                drawing.box("li", x - 85, low, stop + 85, high)
-            else:
-                drawing.box("li", start - 85, low, x + 85, high)
-            drawing.box("mcon", x - 85, low, x + 85, high)
+            drive_line(drawing, side, index * BANK_ROW, bit, line_ends[index, side], below=index == 0)
 
     # bit lines to the drive trunks
     for side in ("outp", "outn"):

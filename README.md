@@ -46,7 +46,7 @@ Every bench decides at consecutive clocks of one transient that halts between cl
 
 ## Layout
 
-The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db alone. The ladder's four segments form one res_high_po strip with the tap decoupling beside it. In each comparator the input pair and the latch's cross-coupled pair are common-centroid quads (ABBA), the two hold capacitors are interleaved MIM halves (inp inn inn inp), and both trim banks form one array of unit capacitors whose bands alternate outp, outn, outp, outn, so the array is its own mirror image with the two outputs swapped. The latch, its output inverters and the set-reset latch of each comparator form one group in the lowest row, wired on local interconnect and metal 1. The bank inverters are drawn as fingers up to 3.36 um wide with the schematic's total width a bit, so the extraction takes another width bin for them than the schematic's 0.42 um units. The outn bank's inverters take their inputs from the outp bank's drive nodes, which run as straight metal 3 lines across the banks, so a comparator has no separate trim complement inverters. Every port is labelled on metal in the top cell.
+The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db alone. The ladder's four segments form one res_high_po strip with the tap decoupling beside it. In each comparator the input pair and the latch's cross-coupled pair are common-centroid quads (ABBA), the two hold capacitors are interleaved MIM halves (inp inn inn inp), and both trim banks form one array of unit capacitors whose bands alternate outp, outn, outp, outn, so the array is its own mirror image with the two outputs swapped. The latch, its output inverters and the set-reset latch of each comparator form one group in the lowest row, wired on local interconnect and metal 1. The bank inverters are drawn as fingers up to 3.36 um wide with the schematic's total width a bit, so the extraction takes another width bin for them than the schematic's 0.42 um units. The outn bank's inverters take their inputs from the outp bank's drive nodes, which run as straight metal 3 lines across the banks, so a comparator has no separate trim complement inverters. Inside the bank each row's drive line runs on metal 2 over its own bank's contacts and steps out of the row only to cross the other bank's band, and in the row beside the straps the two lines trade sides, so the outn bank's line steps away from the outn strap. Every port is labelled on metal in the top cell.
 
 ![slice layout](doc/nevka_slice.png)
 
@@ -55,10 +55,10 @@ The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db al
 | size | 464.33 um x 104.5 um (48,522 um2) |
 | DRC, KLayout's deck and Magic's | no violation |
 | LVS | devices and ports match (340 devices, 44 ports) |
-| extracted wiring (capacitance only) | 4.00 pF in the slice, and 29.16 to 29.31 fF on outp and 28.92 to 29.10 fF on outn with the 3 um tail of 19380c9 |
-| decision time, 2 mV, bottom tap, code 127, extracted | 1.00 ns at tt, 1.54 ns at ss_cold, 0.71 ns at ff_hot |
+| extracted wiring (capacitance only) | 4.09 pF in the slice, and 26.30 to 26.45 fF on outp and 26.14 to 26.31 fF on outn |
+| decision time, 2 mV, bottom tap, code 127, extracted | 0.98 ns at tt, 1.51 ns at ss_cold, 0.70 ns at ff_hot |
 
-The decision times are from `signoff run signoff/slice.toml` in the CI runs of 3efa0b8 and ca39348, and the size and total wiring from its extraction in the same runs, all on the extracted slice. The outp and outn figures are from the extraction of 19380c9, whose layout differs only in the tail's width. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
+The decision times, the size and the wiring are from `signoff run signoff/slice.toml` on the layout with metal 2 drive lines in the bank, all on the extracted slice. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. The slice's layout is not yet used by the core's benches, which still simulate the schematic with estimated wire loads.
 
 ## Cost
 
