@@ -81,16 +81,17 @@ The project needs `signoff` (the sign-off command installed on the machine, whic
 
 | command | what it does |
 |---|---|
-| `make` | writes the generated parent cells into `build/cells` and the slice's GDS into `build/gds`, then runs the convert bench at the typical corner, printing its figures |
+| `make` | writes the generated parent cells into `build/cells`, the slice's GDS into `build/gds` and its extraction into `build/pex`, then runs the convert bench at the typical corner, printing its figures |
 | `make test` | unit tests of the measurement code, the list of open items, then `signoff run` on `signoff/nevka.toml` and on `signoff/slice.toml`, each with one job a core, at most five and no more than fit the free memory, printing each run's wall and CPU time |
 
-`make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing. `make layout` draws the slice alone, and `make crossings` runs the slice, noise and convert benches at the five crossings of `crossings/nevka.toml`, outside CI.
+`make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing. `make layout` draws the slice alone, `make extract` extracts it through `signoff extract` and merges the parallel copies of each transistor, and `make crossings` runs the slice, noise and convert benches at the five crossings of `crossings/nevka.toml`, outside CI.
 
 ## Contents
 
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit a file; `nevka_encoder`, `nevka_slice` and `nevka_core` are written by `tools/generate_cells.py` |
+| `tools/` | the generator of the parent cells, and `merge_parallel.py`, which merges identical transistors on the same nets of the slice's extraction into one instance with m |
 | `benches/` | the slice, trim, noise, timestep and convert benches, each a command that builds its deck and runs ngspice through its shared library |
 | `nevka/` | the ngspice session and its halted transients, the benches' drive, and measurement code: level searches, trim step and range, offset sigma, DNL, codes, power, noise integration |
 | `layout/` | the slice's generator (`nevka_slice.py`, klayout.db alone) and the script that plots it |
