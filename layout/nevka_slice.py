@@ -549,6 +549,7 @@ def block(drawing, rows, exported, order=(), top_margin=0, straps=None, local=Fa
         if net in straps:
             left = straps[net] - 160
             drawing.via1(straps[net], ty)
+            drawing.square("met1", straps[net], ty, 320)
         if net in inner:
             left, right = min(left, inner[net] - 185), max(right, inner[net] + 185)
             drawing.via2(inner[net], ty)
@@ -637,11 +638,15 @@ BAND_LENGTH = 2 * DIFF_END + (BAND_GATES + 1) * CONTACT + BAND_GATES * (2 * GATE
 BAND_GAP = 600
 BANDS = 4
 BANK_WIDTH = BANDS * BAND_LENGTH + (BANDS - 1) * BAND_GAP
-BANK_ROW = 1300
-PAD_Y = -1450
-STRAP_Y = {"outn": -850, "outp": -2050}
+BANK_ROW = 690
+PAD_Y = -455
+STRAP_Y = {"outn": -455, "outp": -1455}
 BIT_LINE_PITCH = 600
 DRIVE_FINGER = 3360
+
+# drive line heights in a row's own frame: over the contacts, and the step in the gap above
+INNER = (80, 340)
+STEP = (480, 620)
 
 
 def bank_rows():
@@ -683,38 +688,58 @@ def via_stack(drawing, x, y):
     drawing.via2(x, y)
 
 
-def drive_line(drawing, side, y0, bit, ends, below=False):
-    """One row's drive line, drawn for the outp side and mirrored for the outn side. It runs on metal 2 over its own
-    bands' contacts, steps out of the row across the other bank's band, above the row or with below set under it,
-    and reaches its bit line on local interconnect under the tap and bit lines."""
+def row_frame(drawing, side, y0, flip=False):
+    """Box drawing in a row's frame for the outp side; the outn side is its mirror image in x and, unless flip is
+    set, within the row."""
     if side == "outp":
         def box(layer, left, bottom, right, top):
             drawing.box(layer, left, y0 + bottom, right, y0 + top)
-        stop = ends[1]
+    elif flip:
+        def box(layer, left, bottom, right, top):
+            drawing.box(layer, BANK_WIDTH - right, y0 + bottom, BANK_WIDTH - left, y0 + top)
     else:
         def box(layer, left, bottom, right, top):
             drawing.box(layer, BANK_WIDTH - right, y0 + 420 - top, BANK_WIDTH - left, y0 + 420 - bottom)
-        stop = BANK_WIDTH - ends[0]
-    first_gap = band_left(1) - BAND_GAP
-    second_gap = band_left(2) - BAND_GAP
-    inner = (50, 370)
-    outer = (-350, -120) if below else (540, 770)
-    low, high = min(inner[0], outer[0]), max(inner[1], outer[1])
+    return box
 
-    # each gate is crossed once, over its channel, and only the step crosses bare poly of the other bank
-    box("met2", -450, inner[0], first_gap + 210, inner[1])
-    box("met2", first_gap + 40, low, first_gap + 210, high)
-    box("met2", first_gap + 40, outer[0], second_gap + 560, outer[1])
-    box("met2", second_gap + 390, low, second_gap + 560, high)
-    box("met2", second_gap + 390, inner[0], stop + 145, inner[1])
+
+def drive_line(drawing, side, y0, bit, ends, layer, flip=False):
+    """One row's drive line, drawn for the outp side and mirrored for the outn side. It runs on metal 2 over its own
+    bands' contacts, steps across the other bank's band in the gap above the row on the given layer, and reaches
+    its bit line on local interconnect under the tap and bit lines. With flip set, the outn line steps above its
+    row into the next row's step, which carries the same bit and makes the connection."""
+    box = row_frame(drawing, side, y0, flip)
+    stop = ends[1] if side == "outp" else BANK_WIDTH - ends[0]
+    first_end = band_left(0) + BAND_LENGTH
+    first_riser = unit_contact(0, BAND_GATES)
+    second_riser = unit_contact(2, 0)
+
+    # over the contacts of the first band and out to the step
+    box("met2", -450, INNER[0], first_end + 15, INNER[1])
+    if layer == "met2":
+        # the other side's mirrored line turns at the same distance left of the middle
+        turn = BANK_WIDTH // 2 + 70
+        box("met2", first_end - 125, INNER[0], first_end + 15, STEP[1])
+        box("met2", first_end - 125, STEP[0], turn + 140, STEP[1])
+        box("met2", turn, INNER[0], turn + 140, STEP[1])
+        box("met2", turn, INNER[0], stop + 160, INNER[1])
+    else:
+        for x in (first_riser, second_riser):
+            box("via1", x - 75, 135, x + 75, 285)
+            box("met1", x - 160, INNER[0], x + 160, INNER[1])
+            box("met1", x - 85, INNER[0], x + 85, STEP[1])
+        box("met1", first_riser - 85, STEP[0], second_riser + 85, STEP[1])
+        box("met2", second_riser - 160, INNER[0], stop + 160, INNER[1])
+    if flip:
+        return
 
     # down to local interconnect, which passes under the tap and bit lines
     box("via1", -365, 135, -215, 285)
-    box("met1", -495, inner[0], -160, 800)
-    box("mcon", -435, 600, -265, 770)
+    box("met1", -495, 50, -160, 600)
+    box("mcon", -435, 400, -265, 570)
     x = bit_line_x("outp", bit)
-    box("li", x - 85, 600, -265, 770)
-    box("mcon", x - 85, 600, x + 85, 770)
+    box("li", x - 85, 400, -265, 570)
+    box("mcon", x - 85, 400, x + 85, 570)
 
 
 def trim_array(drawing, strap_span, drive_reach, ground_reach):
@@ -741,28 +766,35 @@ def trim_array(drawing, strap_span, drive_reach, ground_reach):
                 drawing.box("licon", x - 85, y0 + 125, x + 85, y0 + 295)
                 drawing.box("li", x - 85, y0 + 45, x + 85, y0 + 375)
                 drawing.box("mcon", x - 85, y0 + 125, x + 85, y0 + 295)
-                drawing.box("met1", x - 160, y0 + 50, x + 160, y0 + 370)
+                drawing.box("met1", x - 160, y0 + INNER[0], x + 160, y0 + INNER[1])
                 drawing.via1(x, y0 + 210)
                 ends = line_ends.setdefault((index, side), [x, x])
                 ends[0], ends[1] = min(ends[0], x), max(ends[1], x)
 
-    # drive lines. The row beside the outn strap steps both lines the other way, which keeps the outn bank's step
-    # clear of its own strap.
+    # drive lines. A gap holds the outp step of the row below and the outn step of the row above, and the two cross
+    # between the middle bands, so they step on metal 1 from even rows and on metal 2 from odd rows. The first
+    # row's outn line shares the second row's step, which keeps the gap below the array free for the gate pads.
+    assert rows[0][0] == rows[1][0]
     for index, (bit, _) in enumerate(rows):
-        for side in ("outp", "outn"):
-            drive_line(drawing, side, index * BANK_ROW, bit, line_ends[index, side], below=index == 0)
+        layer = "met1" if index % 2 == 0 else "met2"
+        drive_line(drawing, "outp", index * BANK_ROW, bit, line_ends[index, "outp"], layer)
+        if index == 0:
+            drive_line(drawing, "outn", 0, bit, line_ends[index, "outn"], "met2", flip=True)
+        else:
+            drive_line(drawing, "outn", index * BANK_ROW, bit, line_ends[index, "outn"], layer)
 
     # bit lines to the drive trunks
     for side in ("outp", "outn"):
         for bit in range(7):
             x = bit_line_x(side, bit)
-            levels = [index * BANK_ROW + (685 if side == "outp" else -265) for index, (row_bit, _) in enumerate(rows)
-                      if row_bit == bit]
+            levels = [index * BANK_ROW + (485 if side == "outp" else -65) for index, (row_bit, _) in enumerate(rows)
+                      if row_bit == bit and (index or side == "outp")]
             reach = drive_reach[side][bit]
             drawing.box("met1", x - 130, min(levels + [reach]) - 200, x + 130, max(levels + [reach]) + 200)
             via_stack(drawing, x, reach)
 
-    # gate columns, their contacts and the two straps
+    # gate columns, their contacts and the two straps. The outn strap runs over the pads, and the outp strap 1 um
+    # below it, which keeps the coupling of the two long straps down.
     for (band, k), top_index in column_top.items():
         left = unit_gate(band, k)
         centre = left + UNIT_LENGTH // 2
@@ -774,21 +806,25 @@ def trim_array(drawing, strap_span, drive_reach, ground_reach):
         drawing.box("mcon", centre - 85, strap - 85, centre + 85, strap + 85)
     drawing.box("npc", 0, PAD_Y - 185, BANK_WIDTH, PAD_Y + 185)
     for side, y in STRAP_Y.items():
-        drawing.box("met1", strap_span[0], y - 150, strap_span[1], y + 150)
+        drawing.box("met1", strap_span[0], y - 115, strap_span[1], y + 115)
 
-    # substrate taps at both ends of every row, tied to the ground trunk
+    # substrate taps at both ends of every row, tied to the ground trunk, with their contacts at the far side from
+    # the drive line's local interconnect
+    top = (len(rows) - 1) * BANK_ROW
     for side, x in TAP_LINE_X.items():
+        frame_x = x if side == "outp" else BANK_WIDTH - x
         for index in range(len(rows)):
             y0 = index * BANK_ROW
             drawing.box("tap", x - 205, y0, x + 205, y0 + 420)
-            drawing.box("psdm", x - 330, y0 - 125, x + 330, y0 + 545)
-            drawing.box("licon", x - 85, y0 + 125, x + 85, y0 + 295)
-            drawing.box("li", x - 85, y0 + 45, x + 85, y0 + 375)
-            drawing.box("mcon", x - 85, y0 + 125, x + 85, y0 + 295)
+            box = row_frame(drawing, side, y0)
+            box("licon", frame_x - 85, 60, frame_x + 85, 230)
+            box("li", frame_x - 170, 60, frame_x + 170, 230)
+            box("mcon", frame_x - 85, 60, frame_x + 85, 230)
+        drawing.box("psdm", x - 330, -125, x + 330, top + 545)
         reach = ground_reach
-        drawing.box("met1", x - 130, min(0, reach - 200), x + 130, max((len(rows) - 1) * BANK_ROW + 420, reach + 200))
+        drawing.box("met1", x - 130, min(0, reach - 200), x + 130, max(top + 420, reach + 200))
         via_stack(drawing, x, reach)
-    drawing.box("nsdm", -125, -125, BANK_WIDTH + 125, (len(rows) - 1) * BANK_ROW + 545)
+    drawing.box("nsdm", -125, -125, BANK_WIDTH + 125, top + 545)
     return len(rows) * BANK_ROW
 
 
@@ -845,7 +881,8 @@ def comparator(layout):
     exported = ["VIN", "REF", "PHS", "PHSB", "PHE", "TM", "VDD", "VSS", "inp", "inn"]
     order = ["VSS", "inp", "VDD", "inn", "TM"]
     # the amplifier outputs leave every row on the left, where the banks' straps run upright
-    straps = {"outp": -1000, "outn": -2200}
+    straps = {"outp": -1000}
+    straps["outn"] = straps["outp"] + STRAP_Y["outp"] - STRAP_Y["outn"]
     trunk_x, top, right, bases, tracks = block(drawing, rows, exported, order, top_margin=CAP_AREA, straps=straps,
                                                local=True)
     hold_capacitors(drawing, trunk_x, top - CAP_AREA + 2000)
@@ -854,8 +891,8 @@ def comparator(layout):
     levels = tracks["outp"] + tracks["outn"]
     bank_x = straps["outp"] + STRAP_Y["outp"]
     bank_y = ((min(levels) + max(levels)) // 2 - BANK_WIDTH // 2) // 10 * 10
-    rows_height = len(bank_rows()) * BANK_ROW
-    first_trunk = bank_x - rows_height + 400
+    # trunks from 1.9 um into the array outward, the upper ones beyond its last row
+    first_trunk = bank_x - 1900 - 15 * TRUNK_PITCH
     low = min(min(levels), bank_y + unit_gate(0, 0)) - 300
     high = max(max(levels), bank_y + unit_gate(BANDS - 1, BAND_GATES - 1) + UNIT_LENGTH) + 300
 
