@@ -165,11 +165,15 @@ Magic extracts every unit capacitor of the trim banks and every finger of their 
 
 Trim range of the drawn slice at ss_cold
 ----------------------------------------
-With the slice bench on the extracted slice the trim range at the bottom tap was 27.2 mV at ss_cold, against 30 mV and against 31.8 mV on the schematic. The drawn outp and outn carried about 29 fF of wiring each, where the comparator's schematic estimates 5 fF. Of it, 15.7 fF went to the substrate, mostly from the banks' poly gate columns that run through the rows below their own, and 3.7 fF lay between the two outputs. The schematic slice with 17 fF on each output gives the same range (27.6 mV), so the drawn wiring acts as about 12 fF more load, and the range (Veff/2)(dCL/CL) falls by about a seventh. The metal 2 drive lines took the wiring to 26.3 fF and the range to 28.4 mV. The code-64 level of the drawn slice also sits 22.7 mV above its bottom tap at ss_cold (13.3 mV at the top), where the schematic's sits within 0.2 mV. PHE couples 0.93 fF onto inn and PHS 1.06 fF onto inp, each against about 90 fF, so the phase edges after the switches open can move the held difference by up to about 17 and 20 mV. By estimate that accounts for the offset, which the trim must spend one side of its range on. It is not yet mended.
+With the slice bench on the extracted slice the trim range at the bottom tap was 27.2 mV at ss_cold, against 30 mV and against 31.8 mV on the schematic. The drawn outp and outn carried about 29 fF of wiring each, where the comparator's schematic estimates 5 fF. Of it, 15.7 fF went to the substrate, mostly from the banks' poly gate columns that run through the rows below their own, and 3.7 fF lay between the two outputs. The schematic slice with 17 fF on each output gives the same range (27.6 mV), so the drawn wiring acts as about 12 fF more load, and the range (Veff/2)(dCL/CL) falls by about a seventh. The metal 2 drive lines took the wiring to 26.3 fF and the range to 28.4 mV, and shorter gate columns (Gate columns of the trim bank) to 19.6 fF and 31.0 mV. The code-64 level of the drawn slice also sits 22.7 mV above its bottom tap at ss_cold (13.3 mV at the top), where the schematic's sits within 0.2 mV. PHE couples 0.93 fF onto inn and PHS 1.06 fF onto inp, each against about 90 fF, so the phase edges after the switches open can move the held difference by up to about 17 and 20 mV. By estimate that accounts for the offset, which the trim must spend one side of its range on. It is not yet mended.
 
 Longer trim units with the drawn load in the schematic
 -----------------------------------------------------
 The first attempt at the drawn range drew and simulated the unit capacitors 0.3 um long instead of 0.2 um, and raised the comparator's output wiring estimate from 5 fF to 17 fF, so that the array is simulated with the load that the drawn slice shows. On the extracted slice with the metal 2 drive lines the range at the bottom tap rose to 35.9 mV at ss_cold, 44.7 mV at tt and 56.4 mV at ff_hot, with a step at the top of 1.18 to 1.64 mV and a decision time of 1.58 ns at ss_cold (1.64 ns on the decide bench). The slice's sign-off run passed. On the array at ss_cold (trim bench, three samples) the largest step fell from 2.42 mV to 1.91 mV and the smallest range rose to 35.0 mV. The residual sigma trimmed once and used at 1.9 V and 85 C rose to 2.23 mV in the first sample, whose pre-trim sigma is 6.7 mV, where the present cells give 1.97 mV in the same sample, so that row would be missed. It was not adopted.
+
+Gate columns of the trim bank
+-----------------------------
+The second attempt at the drawn range left the schematic alone and cut the wiring of the banks. Each gap between unit rows had held two step tracks side by side, because the outp and outn drive lines swap order between the middle bands. The steps now leave even rows on metal 1 and odd rows on metal 2, so a gap holds one track and the row pitch fell from 1.3 um to 0.69 um, set by the diffusion spacing. The gate pads moved from 1.45 um to 0.455 um below the array, with the outn strap over them and the outp strap 1 um lower. The poly gate columns are about half as long, and the wiring on outp and outn fell from 26.3 fF to 19.6 fF (9.3 fF and 7.9 fF of it to the substrate). On the extracted slice the range at the bottom tap is 31.0 mV at ss_cold, 37.5 mV at tt and 45.4 mV at ff_hot, and 30.3 mV at ss_res_low, the tightest crossing. A single metal 2 track a gap cannot work, since every jog would have to sit right of the one before. A metal 2 step below the first row, with the pads at 0.315 um, shorted outn to the bit-6 drive net through the amplifier's outn track ends, which LVS caught. A metal 1 step in the first row with the straps 140 nm apart raised the coupling between outp and outn to 6.5 fF. This layout is adopted.
 
 Phase lines of the drawn slice
 ------------------------------
