@@ -63,7 +63,7 @@ def deck(run, title, parents, body):
     """Write the deck: signoff's header and cells, the parent cells, then the bench."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    supplied = supplied_cells(cells)
+    supplied = subcircuits(cells)
     wanted = []
     for parent in parents:
         if parent in supplied:
@@ -77,32 +77,35 @@ def deck(run, title, parents, body):
     return path
 
 
-def supplied_cells(netlist):
-    """Subcircuits that signoff's netlist defines, such as a drawn cell's extraction."""
-    return {line.split()[1].lower() for line in netlist.splitlines() if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+def subcircuits(netlist):
+    """Instance lines of each subcircuit in a netlist, by lower-case name, with continuation lines joined."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            found[name] = []
+        elif name and words and words[0].lower().startswith(".ends"):
+            name = None
+        elif name and words and words[0][0] in "xX":
+            found[name].append(words)
+    return found
 
 
 def view(cell):
     """How signoff supplies a parent cell: "extracted" (flat, kit devices alone), "schematic", or None when the
     project's own cells with their wire estimates are simulated."""
-    lines, inside, flat = [], False, None
-    for line in Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            inside, flat = True, True
-        elif inside and words and words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words and words[0][0] in "xX":
-            model = [word for word in words[1:] if "=" not in word][-1]
-            flat = flat and model.lower().startswith("sky130_fd_pr__")
-    if flat is None:
+    instances = subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text()).get(cell)
+    if instances is None:
         return None
-    return "extracted" if flat else "schematic"
+    models = [[word for word in words[1:] if "=" not in word][-1] for words in instances]
+    return "extracted" if all(model.lower().startswith("sky130_fd_pr__") for model in models) else "schematic"
 
 
 def supplies(run):
