@@ -4,54 +4,9 @@ import time
 import numpy as np
 
 from nevka import array as comparators
-from nevka import bench, measure
+from nevka import bench, core, measure
 
-SLOPE = 0.2e9  # V/s: a -1 dBFS tone at 97.5 MHz crosses mid-scale at 0.218 V/ns
-# the slope starts just after the move that sets it, because mid-range tracking at ss_cold takes several
-# hundred ps to reach its steady lag, and ends shortly after the clock pin's rising edge
-SLOPE_TAIL = 0.3e-9
 STEADY_CLOCKS = 2
-
-
-def place(position):
-    """Slice and place within it of a comparator position."""
-    return divmod(position - 1, 4)
-
-
-def core_tap(position):
-    slice_index, spot = place(position)
-    return f"xcore.xslice{slice_index}.tap{spot + 1}" if spot < 3 else f"xcore.tap{4 * slice_index + 4}"
-
-
-def comparator(position):
-    slice_index, spot = place(position)
-    return f"xcore.xslice{slice_index}.xc{spot}"
-
-
-def circuit(run, first, lead):
-    """The core, its input a staircase with real edges and, where asked, a slope through one sampling edge."""
-    lines = bench.supplies(run) + bench.clock(run, run.period / 2)
-    lines += bench.input_source(first, lead, SLOPE_TAIL)
-    lines += bench.logic_line("tm", "tm", 0)
-    trims, outputs = [], " ".join(f"t{position}" for position in comparators.POSITIONS)
-    for position in comparators.POSITIONS:
-        for bit in range(7):
-            lines += bench.logic_line(f"trim{position}_{bit}", f"trim{position}_{bit}", 0)
-            trims.append(f"trim{position}_{bit}")
-    lines.append(f"Xcore vin vrefp vrefn clk tm {' '.join(trims)} {outputs} d0 d1 d2 d3 d4 supply 0 nevka_core")
-    return lines
-
-
-def held_differences(run, session, clocks, edge, positions):
-    """Differential input held by each comparator just before its tail turns on at one sampling edge."""
-    points = session.vector("time")
-    held = []
-    for position in positions:
-        phase = session.vector(f"v(xcore.phe{place(position)[0]})")
-        evaluate = measure.crossing(points, phase, run.vdd / 2, clocks.edge_time(edge), rising=True) - 10e-12
-        node = comparator(position)
-        held.append(session.value_at(f"v({node}.inp)", evaluate) - session.value_at(f"v({node}.inn)", evaluate))
-    return np.array(held)
 
 
 def convert():
@@ -64,16 +19,15 @@ def convert():
     # code 0 first, then for each tap: on the tap, on a slope through it, and mid-code above it
     staircase = [("mid", 0)] + [(kind, position) for position in positions for kind in ("tap", "slope", "mid")]
     planned = comparators.WARM_CLOCKS + 7 + STEADY_CLOCKS + comparators.MODE_CLOCKS + 1 + len(staircase) + 2
-    lead = (1 - bench.READ) * run.period - 0.1e-9
-    path = bench.deck(run, "convert whole core", ["nevka_core"], circuit(run, run.tap(16), lead))
+    lead = core.lead(run)
+    path = bench.deck(run, "convert whole core", ["nevka_core"], core.circuit(run, run.tap(16)))
     session = bench.transient_session(run, "convert", path)
-    saved = [f"v({comparator(position)}.{side})" for position in positions for side in ("inp", "inn")]
-    saved += [f"v(xcore.phe{index})" for index in range(8)] + [f"v(d{bit})" for bit in range(5)]
+    saved = core.saved_nodes() + [f"v(d{bit})" for bit in range(5)]
     saved += ["v(supply)", "i(vvdd)", "v(refp_source)", "i(vrefp)", "v(refn_source)", "i(vrefn)"]
-    array = comparators.Array(run, session, planned, tap_nodes=core_tap, saved=saved)
+    array = comparators.Array(run, session, planned, tap_nodes=core.tap, saved=saved)
     array.set_test_mode(True)
     started = time.process_time()
-    source = bench.Input(session, run.tap(16), lead, SLOPE_TAIL)
+    source = bench.Input(session, run.tap(16), lead, core.SLOPE_TAIL)
     array.set_codes(np.full(positions.size, 64))
     array.clocks.skip(comparators.WARM_CLOCKS)
     taps = array.taps()
@@ -81,7 +35,7 @@ def convert():
     # calibration in test mode, then the held inputs it leaves
     codes = comparators.calibrate(array)
     array.clocks.skip(STEADY_CLOCKS)
-    in_test = held_differences(run, session, array.clocks, array.clocks.edge, positions)
+    in_test = core.held_differences(run, session, array.clocks, array.clocks.edge, positions)
 
     # staircase in conversion
     array.set_test_mode(False)
@@ -91,7 +45,7 @@ def convert():
         if kind == "mid":
             source.move(moment, mid_code[position])
         else:
-            source.move(moment, taps[position - 1], SLOPE if kind == "slope" else 0.0, array.clocks.edge_time(array.clocks.edge + 1))
+            source.move(moment, taps[position - 1], core.SLOPE if kind == "slope" else 0.0, array.clocks.edge_time(array.clocks.edge + 1))
         moment = array.clocks.next()
         edges.append(array.clocks.edge)
     source.move(moment, mid_code[-1])
@@ -101,10 +55,10 @@ def convert():
     # held inputs on the taps and on the slopes
     on_tap = {position: edge for (kind, position), edge in zip(staircase, edges) if kind == "tap"}
     on_slope = {position: edge for (kind, position), edge in zip(staircase, edges) if kind == "slope"}
-    flat = np.array([held_differences(run, session, array.clocks, on_tap[position], [position])[0] for position in positions])
-    sloped = np.array([held_differences(run, session, array.clocks, on_slope[position], [position])[0] for position in positions])
+    flat = np.array([core.held_differences(run, session, array.clocks, on_tap[position], [position])[0] for position in positions])
+    sloped = np.array([core.held_differences(run, session, array.clocks, on_slope[position], [position])[0] for position in positions])
     shifts = flat - in_test
-    delays = (sloped - flat) / SLOPE
+    delays = (sloped - flat) / core.SLOPE
 
     # codes of the flat samples, each registered at the next edge
     counted = [edge for (kind, _), edge in zip(staircase, edges) if kind != "slope"]

@@ -1,66 +1,15 @@
 import time
 
-import numpy as np
-
-from nevka import bench, measure, noise
+from nevka import bench, noise
 
 POSITION = 31
-SWING = 0.4  # output fall at which the latch's PMOS devices take over from the amplifier
-
-
-def circuit(run):
-    tap = run.tap(POSITION)
-    lines = bench.supplies(run) + bench.clock(run, run.period / 2) + bench.ladder()
-    lines += ["Xclock clk phs phsb phe ckr supply 0 nevka_clkdrv", "Cwckr ckr 0 150f", "Cwphs phs 0 1.2p", "Cwphsb phsb 0 1.2p", "Cwphe phe 0 0.5p"]
-    lines += bench.logic_line("tm", "tm", 0)
-    trims = []
-    for bit in range(7):
-        lines += bench.logic_line(f"trim{bit}", f"trim{bit}", run.vdd if bit == 6 else 0)
-        trims.append(f"trim{bit}")
-
-    # comparator in operation, for the integration window
-    lines += [f"Vin in_source 0 dc {tap + 1e-3}", f"Rin in_source in {bench.INPUT_OHMS}",
-              f"Xc in tap{POSITION} phs phsb phe tm {' '.join(trims)} t tb supply 0 nevka_comparator", "Cwt t 0 15f"]
-
-    # sampler held in tracking, for the sampled noise
-    lines += [f"Vsample sample_source 0 dc {tap} ac 0", f"Rsample sample_source sample_in {bench.INPUT_OHMS}",
-              f"Xsampler sample_in tap{POSITION} supply 0 0 sample_p sample_n supply 0 nevka_sampler"]
-
-    # amplifier frozen part way through its integration
-    lines += [f"Vcommon common 0 dc {tap}", "Vsignal amp_p common dc 0 ac 1",
-              "Xamp amp_p common supply hold_p hold_n supply 0 nevka_dynamp",
-              f"Vhold_p hold_p 0 dc {run.vdd - SWING / 2}", f"Vhold_n hold_n 0 dc {run.vdd - SWING / 2}",
-              "Hsense_p sense_p 0 Vhold_p 1", "Hsense_n sense_n 0 Vhold_n 1"]
-    return lines
-
-
-def window(run, session):
-    """PHE rising to the output common mode falling by the latch's swing, at the second sample."""
-    session.command("save v(phe) v(xc.outp) v(xc.outn)")
-    session.tran(5e-12, 2 * run.period)
-    time = session.vector("time")
-    start = measure.crossing(time, session.vector("v(phe)"), run.vdd / 2, 1.5 * run.period, rising=True)
-    common = (session.vector("v(xc.outp)") + session.vector("v(xc.outn)")) / 2
-    end = measure.crossing(time, common, run.vdd - SWING, start, rising=False)
-    return end - start
 
 
 def noise_bench():
     run = bench.conditions()
     bench.source("estimate from .noise on the schematic")
-    path = bench.deck(run, "noise comparator at the top tap", ["nevka_comparator"], circuit(run))
     session = bench.session(run, "noise")
-    session.load(path)
-    integration = window(run, session)
-
-    session.command("delete all")
-    session.command("option sparse")
-    session.command("noise v(sample_p,sample_n) vsample dec 20 1e3 1e12")
-    sampled = float(session.vector("onoise_total")[0])
-    session.command("noise v(sense_p,sense_n) vsignal dec 40 1e3 1e12")
-    session.command("setplot previous")
-    frequency = np.real(session.vector("frequency"))
-    amplifier = noise.integrated_noise(frequency, session.vector("inoise_spectrum"), integration)
+    integration, amplifier, sampled = noise.comparator_noise(run, session, POSITION, "noise comparator at the top tap")
 
     bench.figure("vn_top_mv", 1e3 * noise.combined(sampled, amplifier))
     print(f"estimate from .noise: integration window {1e12 * integration:.0f} ps, amplifier {1e3 * amplifier:.3f} mV rms, "

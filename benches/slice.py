@@ -117,12 +117,8 @@ def slice_bench():
     for end, place, low, high, position in (("bottom", 0, run.vrefn, run.vrefn + 4 * lsb, 0), ("top", 7, run.vrefp - 4 * lsb, run.vrefp, 2)):
         path = bench.deck(run, f"slice_{end} slice at the {end} of the range", ["nevka_slice"], circuit(run, place, low, high))
         if session is None:
-            session = bench.transient_session(run, "slice", path, large=False)
-        else:
-            session.command("remcirc")
-            session.load(path)
-            for line in bench.SOLVER:
-                session.command(line)
+            session = bench.session(run, "slice")
+        bench.load(session, path, large=False)
         unit = Slice(run, session, place, (low + high) / 2)
         unit.moment = unit.clocks.next()
         unit.moment = unit.clocks.next()

@@ -185,10 +185,21 @@ def session(run, name):
 def transient_session(run, name, deck_path, large=True):
     """A session with the deck loaded and set up for decisions at consecutive clocks."""
     opened = session(run, name)
-    opened.load(deck_path)
-    for line in SOLVER + ((SPARSE_LARGE,) if large else ()):
-        opened.command(line)
+    load(opened, deck_path, large)
     return opened
+
+
+def load(opened, deck_path, large=True, solver=True):
+    """A deck in place of the session's circuit, if it has one, with the benches' transient settings.
+
+    libngspice holds one session a process, so a bench of several decks loads them in turn.
+    """
+    if opened.loaded:
+        opened.command("remcirc")
+    opened.load(deck_path)
+    if solver:
+        for line in SOLVER + ((SPARSE_LARGE,) if large else ()):
+            opened.command(line)
 
 
 class Clocks:

@@ -38,6 +38,7 @@ class Session:
         self.log = open(log_path, "w")
         self.errors = []
         self.printed = []
+        self.loaded = False
         self._lib = ctypes.CDLL(library)
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
@@ -72,6 +73,7 @@ class Session:
 
     def load(self, deck_path):
         self.command(f"source {Path(deck_path).resolve()}")
+        self.loaded = True
 
     def vector(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())
