@@ -18,7 +18,7 @@ module nevka_calibration #(
     localparam int DISCARDED = 2;
     localparam int LAST_PHASE = DISCARDED + 8 - 1;
 
-    // Hazard: a code written at edge e reaches the comparators just after e, so the decision of sample e may be
+    // hazard: a code written at edge e reaches the comparators just after e, so the decision of sample e may be
     // disturbed. The register below takes sample n at edge n+1, so at e+1 it still holds sample e-1 (old code) and
     // at e+2 sample e (disturbed). Phases 0 and 1 (edges e+1 and e+2) are discarded, phases 2 to 9 (edges e+3 to
     // e+10) count samples e+1 to e+8, and edge e+10 writes the next trial bit.
