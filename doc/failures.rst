@@ -178,3 +178,11 @@ The second attempt at the drawn range left the schematic alone and cut the wirin
 Phase lines of the drawn slice
 ------------------------------
 The slice bench stood for the other seven slices with 43, 143 and 37 fF on PHS, PHSB and PHE, a slice's gate charge on the schematic. The drawn slice takes 215, 221 and 169 fF on its rising edges at tt, measured with the phases in their conversion order. Most of the difference is the phase lines' coupling to each other (30.7 fF between PHS and PHSB, which swing the opposite way) and to TM. The slice bench now uses the drawn figures, which moved the step at the top at ss_cold from 1.47 mV to 1.06 mV and the decision time from 1.48 ns to 1.54 ns. The core's convert bench still simulates the schematic slices with their estimates, so its power lacks about 2.3 mW at tt by estimate.
+
+Calibration logic in d_cosim
+----------------------------
+The convert bench was to calibrate nevka_core through the RTL in d_cosim. Three faults were met. The Icarus shim of d_cosim holds one 32-bit word a port, so a single 219-bit output vector corrupted memory (every width above 32 bits that was not a multiple of 32, and also 224 and 256 bits, stopped the run), and the wrapper now carries the trim codes as seven 31-bit ports, one a bit position. With that wrapper the RTL alone, driven by fixed comparator outputs, reached CAL_DONE 73 clocks after CAL_START with the expected codes. With the core in the loop, the first transient solution did not finish within five minutes under KLU, while the same deck without the dac bridges started at once. Under the sparse solver the transient started, but faulted inside the first clock when run in halted steps, and ran about ten times slower than the core alone when run straight through. The benches therefore still calibrate with the controller's bisection written in Python, and the trial stays off the product until the bridges work with the core.
+
+Model's shift between the modes in the trim array
+-------------------------------------------------
+The model bench takes each comparator's shift between test mode and conversion, in the array where every comparator has its own input, from the held input difference just before the tail turns on. At tt the model's calibrated codes then match the transistors' at the middle positions but run up to 7 codes high at positions 24 to 31, which gives an agreement of 0.17 to 0.19 LSB rms against 0.2. The decision level also moves with the input common mode, which differs between the modes (DR-25) and which the held difference does not see. It stays as measured.

@@ -176,3 +176,33 @@ def crossing(time, values, level, after, rising=None):
             fraction = (level - values[index]) / (values[index + 1] - values[index])
             return float(time[index] + fraction * (time[index + 1] - time[index]))
     raise MeasurementError(f"no {'rising ' if rising else 'falling ' if rising is False else ''}crossing of {level:g} after {after:g}")
+
+
+def regeneration(overdrive, decision_time, span):
+    """Time constant and intercept of decision_time = intercept - tau ln(overdrive), over overdrives inside span.
+
+    Smaller overdrives sit near a search's resolution and larger ones are set by the amplifier, so both are left out.
+    """
+    overdrive = np.abs(_array(np.ravel(overdrive), "overdrive"))
+    decision_time = _array(np.ravel(decision_time), "decision_time", overdrive.size)
+    used = (overdrive >= span[0]) & (overdrive <= span[1])
+    if used.sum() < 20 or np.ptp(np.log(overdrive[used])) < 1:
+        raise MeasurementError(f"only {used.sum()} decisions over less than a factor e of overdrive lie in the fit's span")
+    slope, intercept = np.polyfit(np.log(overdrive[used]), decision_time[used], 1)
+    if slope >= 0:
+        raise MeasurementError("the decision time does not fall as the overdrive grows")
+    return float(-slope), float(intercept)
+
+
+def at_own_tap(taps, levels, values):
+    """Each comparator's value at its own tap, from values read with the input at a few levels (rows) for all of them."""
+    taps = _array(taps, "taps")
+    levels = _array(levels, "levels")
+    values = np.asarray(values, dtype=float)
+    if values.shape != (levels.size, taps.size) or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"values must be {levels.size} rows of {taps.size} finite numbers")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("the levels must rise")
+    if taps.min() < levels[0] - 1e-9 or taps.max() > levels[-1] + 1e-9:
+        raise MeasurementError("a tap lies outside the levels read, where the values would be extrapolated")
+    return np.array([np.interp(tap, levels, values[:, index]) for index, tap in enumerate(taps)])

@@ -184,3 +184,38 @@ def test_integrated_noise_refuses_short_spectrum():
 def test_combined_noise_adds_in_power():
     from nevka import noise
     assert noise.combined(3e-4, 4e-4) == pytest.approx(5e-4)
+
+
+def test_regeneration_recovers_time_constant():
+    overdrive = np.geomspace(0.5e-3, 20e-3, 60)
+    times = 1.2e-9 - 40e-12 * np.log(overdrive / 1e-3)
+    tau, intercept = measure.regeneration(-overdrive, times, (1e-3, 12e-3))
+    assert tau == pytest.approx(40e-12, rel=1e-6)
+    assert intercept - tau * np.log(2e-3) == pytest.approx(1.2e-9 - 40e-12 * np.log(2), rel=1e-6)
+
+
+def test_regeneration_refuses_rising_times_and_a_narrow_span():
+    overdrive = np.geomspace(1e-3, 12e-3, 40)
+    with pytest.raises(measure.MeasurementError):
+        measure.regeneration(overdrive, 1e-9 + 40e-12 * np.log(overdrive), (1e-3, 12e-3))
+    with pytest.raises(measure.MeasurementError):
+        measure.regeneration(overdrive, 1e-9 - 40e-12 * np.log(overdrive), (5e-3, 6e-3))
+    with pytest.raises(measure.MeasurementError):
+        measure.regeneration(overdrive, np.ones(3), (1e-3, 12e-3))
+
+
+def test_at_own_tap_interpolates_each_column():
+    taps = np.array([0.8, 1.0, 1.2])
+    levels = np.array([0.8, 1.2])
+    values = np.array([[1.0, 10.0, 100.0], [3.0, 30.0, 300.0]])
+    assert measure.at_own_tap(taps, levels, values) == pytest.approx([1.0, 20.0, 300.0])
+    assert measure.at_own_tap(taps[::-1], levels, values[:, ::-1]) == pytest.approx([300.0, 20.0, 1.0])
+
+
+def test_at_own_tap_refuses_extrapolation_and_bad_shapes():
+    with pytest.raises(measure.MeasurementError):
+        measure.at_own_tap([0.7, 1.0], [0.8, 1.2], [[0, 0], [1, 1]])
+    with pytest.raises(measure.MeasurementError):
+        measure.at_own_tap([0.9, 1.0], [0.8, 1.2], [[0, 0, 0], [1, 1, 1]])
+    with pytest.raises(measure.MeasurementError):
+        measure.at_own_tap([0.9, 1.0], [1.2, 0.8], [[0, 0], [1, 1]])
