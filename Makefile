@@ -2,10 +2,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/nevka.toml
 SLICE := signoff/slice.toml
-# parallel simulations: one a core, and no more than fit 20 GB at 3.7 GB each (the core's deck) or the free memory.
-# a four-clock deck of the array took 36 to 42 s of CPU alone and 36 to 40 s a job beside two or four others, so
-# within the machine's own drift of about 10% more jobs cost no more CPU and finish sooner
-JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), int(20 / 3.7), int(os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') / 2**30 / 3.7))))")
+# parallel simulations: one a core, and no more than fit 20 GB at 2.6 GB each (the largest bench process, the convert
+# and model benches) or the free memory. A four-clock deck of the array took 36 to 42 s of CPU alone and 36 to 40 s
+# a job beside two or four others, so within the machine's own drift of about 10% more jobs cost no more CPU and
+# finish sooner
+JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), int(20 / 2.6), int(os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE') / 2**30 / 2.6))))")
 
 # the simulator's heap on huge pages where the kernel offers them (transparent huge pages in madvise mode): the
 # trim bench at tt, sample 1, run twice side by side, took 10.9 s a clock with them and 12.4 s without, with the

@@ -44,7 +44,7 @@ First review of the plan
      - CAL_START detected in the gated clock domain misses the second insertion, and a CAL_START held through reset starts a calibration.
      - moderate
      - Synchronise TM and CAL_START on the ungated clock, edge history reset to 1, start clears CAL_DONE.
-     - logic bench, not built yet (listed in signoff/pending).
+     - logic bench (row logic_bench): two insertions without a reset, including TM and CAL_START leaving and returning together, CAL_START held through RST_N, TM dropped and a scan shift during calibration.
    * - DR-7
      - Clock skew along the array adds to the aperture spread (75 ps gives a second harmonic of -39.6 dBc).
      - moderate
@@ -84,7 +84,7 @@ These cases were found by reading the plan and the specification, before the fir
      - With TM and CAL_START high while RST_N is released, two-stage synchronisers that reset to 0 give a rising edge at the second clock, and a calibration starts.
      - moderate
      - Both CAL_START synchroniser stages reset to 1 as well as the edge history, and a logic test releases RST_N with TM and CAL_START already high.
-     - logic bench, not built yet; the rule is in the logic's pending entry.
+     - logic bench (row logic_bench): RST_N released with TM and CAL_START already high starts nothing; the planted fault that resets the CAL_START stages and the edge history to 0 is caught by it.
 
 Review of the first cut
 -----------------------
