@@ -12,7 +12,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), int(20
 # same figures; five jobs of the four-clock deck showed no difference within the drift
 export GLIBC_TUNABLES = glibc.malloc.hugetlb=1
 
-.PHONY: all cells layout extract convert test unit signoff pending bench crossings clean
+.PHONY: all cells layout extract convert test unit signoff pending bench crossings flow clean
 
 all: cells layout extract convert
 
@@ -55,6 +55,10 @@ signoff:
 	$(call TIMED,signoff run of the core) signoff run -j $(JOBS) $(CONFIG); status=$$?; \
 	$(call TIMED,signoff run of the slice) signoff run -j $(JOBS) $(SLICE); slice=$$?; \
 	[ $$status -eq 0 ] && [ $$slice -eq 0 ]
+
+# the logic's flow bench by hand, into build/flow
+flow:
+	PYTHONPATH=. $(PYTHON) benches/flow.py build/flow
 
 pending:
 	@echo "open items in signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending
