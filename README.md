@@ -1,6 +1,6 @@
 # Nevka
 
-Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye monitor of an optical-link receiver. Thirty-one dynamic comparators sample the single-ended input (0.8 V to 1.6 V, 25 mV LSB, driven through 50 ohm) and the taps of a res_high_po ladder onto matched capacitors, then decide with an NMOS dynamic amplifier and a latch. Each comparator's offset is cancelled by a 7-bit trim of its amplifier's load capacitance, searched on chip with the inputs shorted in test mode. A tapered clock driver makes the sample and evaluate phases, and a bubble-correcting static CMOS encoder feeds a register of kit flip-flops.
+Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye monitor of an optical-link receiver. Thirty-one dynamic comparators sample the single-ended input (0.8 V to 1.6 V, 25 mV LSB, driven through 50 ohm) and the taps of a res_high_po ladder onto matched capacitors, then decide with an NMOS dynamic amplifier and a latch. Each comparator's offset is cancelled by a 7-bit trim of its amplifier's load capacitance, searched on chip with the inputs shorted in test mode. A tapered clock driver makes the sample and evaluate phases, and a bubble-correcting static CMOS encoder feeds a register of kit flip-flops. The calibration controller, the 217-bit trim scan chain and a kit clock gate are SystemVerilog in `rtl/`, taken through the kit's stock OpenROAD flow, and an error-and-noise model in `model/` gives the converter's dynamic figures from block simulations at each corner. The datasheet (doc/datasheet.rst) describes the macro for an integrator.
 
 ## Block diagram
 
@@ -14,7 +14,8 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
                                   v
  CLK --> clock driver --> PHS, PHSB, PHE (phase lines fed at mid-array)
                      \--> CKR --> encoder (majority, one-hot, OR trees) --> 5 x dfxtp --> D[4:0]
- TM, TRIM[216:0] --> comparators (from the calibration logic)
+ TM, TRIM[216:0] --> comparators, from the calibration logic: synchronisers, controller, scan chain, clock gate
+ T[31:1] --> logic;  CAL_START, SCAN_EN, SCAN_IN, RST_N --> logic --> CAL_DONE, SCAN_OUT
 ```
 
 ## Results
@@ -27,11 +28,14 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | largest trim step, 31 taps | at most 2.5 mV | 1.94 mV | 2.42 mV | 2.10 mV | trim |
 | smallest trim range, 31 taps | at least 30 mV | 36.6 mV | 31.6 mV | 46.8 mV | trim |
 | offset sigma before trim | reported | 5.6 to 7.0 mV | 5.8 to 6.7 mV | 6.0 to 7.3 mV | trim |
-| residual offset sigma | at most 2 mV | 1.25 mV | not run | not run | trim |
+| residual offset sigma | at most 2 mV | 1.25 mV | 1.32 mV (printed) | 0.83 mV (printed) | trim |
 | DNL from trimmed levels | within 0.5 LSB | 0.06 LSB | 0.06 LSB | 0.06 LSB | trim |
 | residual offset sigma, trimmed once, far ends of supply and temperature (project row) | at most 2 mV | 1.40 mV | 1.97 mV | 1.77 mV | trim |
 | DNL, trimmed once, far ends of supply and temperature (project row) | within 0.5 LSB | 0.18 LSB | 0.23 LSB | 0.20 LSB | trim |
 | DNL from trimmed levels at 250 MS/s (stretch) | within 0.5 LSB | 0.07 LSB | not run | not run | trim |
+| SNDR, -1 dBFS tone at 99.6 MHz, median of 20 draws, model | at least 29.5 dB | 29.31 dB (open) | 28.43 dB (open) | 29.45 dB (open) | model |
+| SFDR, same tone, model (stretch) | at least 40 dBc | 36.6 dBc | 34.6 dBc | 37.0 dBc | model |
+| model against transistors, trimmed levels, rms | at most 0.2 LSB | 0.189 LSB | | | model |
 | input-referred noise, top tap (estimate) | at most 1 mV | 0.43 mV | 0.38 mV | 0.52 mV | noise |
 | missing codes, full-scale staircase | none | 0 | 0 | 0 | convert |
 | code reversals, rising staircase | none | 0 | 0 | 0 | convert |
@@ -39,10 +43,25 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | test-mode to conversion shift, 31 positions (project row) | at most 1 mV | 22.5 mV (open) | 16.6 mV (open) | 29.4 mV (open) | convert |
 | aperture spread, 31 positions (project row) | at most 60 ps | 102.6 ps (open) | 196.1 ps (open) | 44.7 ps | convert |
 | decisions against a 5 ps run (project row) | within 0.2 mV | 0.005 mV | 0 mV | 0.10 mV | timestep |
+| failed checks of the calibration logic, Icarus | none | 0 | | | logic |
+| unknown outputs after reset, Icarus | none | 0 | | | logic |
+| clocks from CAL_START to CAL_DONE | at most 3,000 | 73 | | | logic |
+| worst setup and hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.226 ns and 0.131 ns | | | flow |
+| routing violations of the logic | none | 0 | | | flow |
 
-Each figure is from the CI run of commit 4e117ca on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0. The three slice rows are simulations of the drawn slice, extracted (capacitance only). Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds). The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons, together with the error-and-noise model, the calibration logic and its flow, none of which is built yet. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
+Each figure is from the CI run of commit fd3742b on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0. The three slice rows are simulations of the drawn slice, extracted (capacitance only). Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
+
+The model bench simulates its own sample at its corner, then runs the model. On the array, where every comparator has its own input, it searches each comparator's level at codes 64, 0 and 127 in conversion, takes the shift of each comparator between the modes from its held input difference, and fits the latch's regeneration time constant to the decision time against the overdrive of every decision of the code-64 search. On nevka_core it reads the shift between the modes and the aperture delay of every comparator with VIN on taps 1, 8, 16, 24 and 31, each flat and on a 0.2 V/ns slope, and takes each comparator's figures at its own tap between them. Noise comes from .noise at taps 1 and 31. The model draws 20 offset sets from the measured spread (seeds 1 to 20), calibrates each as the controller does with noise and the majority of eight, and converts a -1 dBFS tone of 2039 periods in 4096 samples. At tt the transistors are also calibrated and their trimmed levels searched, which the model predicts from the same parameters. The SNDR misses at ss_cold and by up to 0.2 dB at tt and ff_hot, because the core's shift between the modes (a bow of up to 20 mV at tt) and its aperture spread (93 ps at tt, 140 to 145 ps at ss_cold, 34 to 35 ps at ff_hot) wait on the front end.
+
+## Calibration logic
+
+The logic (`rtl/`) synchronises TM and CAL_START on the free-running clock with two flip-flops each, the CAL_START stages and the edge history resetting to 1, and starts a calibration on a rising CAL_START seen while TM is high. A shared step counter and one ones counter a comparator run the seven bisection steps, each of two discarded and eight counted decisions, and the 217 trim flip-flops are both the controller's result and the scan chain. A kit clock gate (sky130_fd_sc_hd__dlclkp_1) stops the controller and the chain outside test mode, scan and calibration. The logic bench (`benches/logic_tb.sv`) runs it in Icarus around a behavioural array of 31 comparators with fixed-seed offsets (6.5 mV sigma), trim steps (1.1 to 2.0 mV) and noise (0.45 mV), through a calibration from reset, the mode-change sequences, scan loads and reads, and the reset test, and it rebuilds each calibrated code from the decisions that the array sent.
+
+The flow bench (`benches/flow.py`, `flow/`) takes the RTL through OpenROAD-flow-scripts on sky130hd with the slang front end, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate and a clock of 5 ns. Comparator decisions arrive 2.5 ns after the clock pin's edge, the tester's inputs 1.0 ns, and outputs leave 1.0 ns before the next edge, each trim line loaded with 50 fF. The routed block holds 1,949 cells (355 flip-flops) in 21,825 um2 of a 229 um square. Its power from the flow's report is 6.23 mW at the slow corner and 9.05 mW at the fast one with the flow's default activity and the clock gate open, which is the logic shifting or calibrating. In conversion the gate is closed and the logic draws its leakage, 13.9 uW at the slow corner, beside the core's 7.29 mW at tt. RST_N has no synchroniser, so it must be released in step with CLK.
+
+The convert, trim and model benches calibrate with the controller's bisection written in Python, one decision a step, because a transient holds no noise. Driving the core from the RTL in d_cosim failed so far (Design failures, Calibration logic in d_cosim), and stands in `signoff/pending`.
 
 ## Layout
 
@@ -59,44 +78,50 @@ The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db al
 | decision time, 2 mV, bottom tap, code 127, extracted (decide bench) | 0.95 ns at tt, 1.46 ns at ss_cold, 0.69 ns at ff_hot |
 | largest coupling of a trim drive net to outp or outn, extracted | 0.96 fF (outp) and 1.57 fF (outn), at bit 6 |
 
-The decision times, the size and the total wiring are from `signoff run signoff/slice.toml` in the CI run of 4e117ca, and the output wiring and drive coupling from its extraction. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. Magic extracts every unit capacitor and inverter finger as a transistor of its own (1,884 in the slice), so `make extract` merges identical transistors on the same nets into one instance with m (328 remain) and keeps their junction areas and every wiring capacitance. Both configurations simulate that netlist, which signoff checks against the schematic and against Magic's capacitance. The core's configuration gives the slice its layout key, so the slice bench simulates the drawn slice, while the trim, noise, timestep and convert benches simulate the schematic.
+The decision times, the size and the total wiring are from `signoff run signoff/slice.toml` in the CI run of fd3742b, and the output wiring and drive coupling from its extraction. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. Magic extracts every unit capacitor and inverter finger as a transistor of its own (1,884 in the slice), so `make extract` merges identical transistors on the same nets into one instance with m (328 remain) and keeps their junction areas and every wiring capacitance. Both configurations simulate that netlist, which signoff checks against the schematic and against Magic's capacitance. The core's configuration gives the slice its layout key, so the slice bench simulates the drawn slice, while the trim, noise, timestep, convert and model benches simulate the schematic.
 
 ## Cost
 
-Figures from the CI run of 4e117ca on a clean clone (`make test`, five jobs on eight cores). The whole `make test` took 47 minutes of wall time and 181 core-minutes of CPU, and the machine's memory in use peaked at 11.7 GB. The core's sign-off run took 179 core-minutes and the slice's 1.8.
+Figures from the CI run of fd3742b on a clean clone (`make test`, seven jobs on eight cores). The whole `make test` took 48 minutes of wall time and 278 core-minutes of CPU, and the machine's memory in use peaked at 18.4 GB. The core's sign-off run took 276 core-minutes and the slice's 1.5.
 
 | bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
 |---|---|---|---|---|---|
-| trim | ladder and 31 comparators, each with its own input | 52 (26 for samples 4 and 5 at tt, 18 at 250 MS/s) | 14 | 9.0 to 10.7 s | 97 min |
-| convert | nevka_core | 110 | 3 | 11.5 to 12.8 s | 68 min |
-| slice | the extracted slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 1.44 to 1.71 s | 6.3 min, and about as much for the fault |
-| noise | one comparator, .noise | 2 | 3 | | 0.1 min |
-| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.8 to 1.9 s and 0.52 to 0.69 s | 1.9 min |
-| decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | | most of the slice's 1.8 min |
+| trim | ladder and 31 comparators, each with its own input | 52 (26 for samples 4 and 5 at tt, 18 at 250 MS/s) | 14 | 10.7 to 12.3 s | 114 min |
+| convert | nevka_core | 110 | 3 | 14.1 to 15.5 s | 82 min |
+| model | the array, then nevka_core, then .noise at two taps | 43 of the array and 16 of the core at tt, 24 and 16 elsewhere | 6 | 10.6 to 11.4 s and 15.5 to 17.2 s | 60 min |
+| slice | the extracted slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 1.53 to 1.83 s | 6.7 min, and about as much for the fault |
+| flow | the logic through OpenROAD-flow-scripts | | 1 | | 4.1 min |
+| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.1 to 2.5 s and 0.61 to 0.88 s | 2.3 min |
+| noise | one comparator, .noise | 2 | 3 | | 0.2 min |
+| logic | the RTL in Icarus around a behavioural array | 1,615 | 1 | | 1.5 s |
+| decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | | most of the slice's 1.5 min |
 
-The run is within the 200 core-minutes that the whole sign-off run may take, so a two-core machine needs about 90 minutes, but over the 140 planned for the benches, which leaves about 20 rather than 60 for the model, the logic and its flow. Magic's extraction of the slice holds every unit capacitor as its own transistor, and on it the slice bench took 8.7 s a clock. Merging the parallel copies (`make extract`) brought that to 1.5 s with the same figures, so the drawn slice costs the slice bench about twice the schematic's CPU, and the decide bench fell from about 8 core-minutes to under 2. A clock of the array is still bound by the model evaluation of about 2,550 transistors whose model cards are each their own, and looser transient settings reversed decisions (Design failures, Looser transient settings). Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert job.
+The run stays within 60 minutes on eight cores and 20 GB, but over the 200 core-minutes that the whole sign-off run may take, so a two-core machine would need about 140 minutes, past CI's two hours. That stands in `signoff/pending`. Seven jobs instead of five raised the CPU of a clock by about 15% (the array's 9.0 to 10.7 s in the CI run of 4e117ca became 10.7 to 12.3 s), so a machine with fewer cores spends less CPU than these figures. Magic's extraction of the slice holds every unit capacitor as its own transistor, and on it the slice bench took 8.7 s a clock. Merging the parallel copies (`make extract`) brought that to 1.5 s with the same figures. A clock of the array is still bound by the model evaluation of about 2,550 transistors whose model cards are each their own, and looser transient settings reversed decisions (Design failures, Looser transient settings). Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert or model job.
 
 ## Use
 
-The project needs `signoff` (the sign-off command installed on the machine, which runs KLayout, Magic and Netgen for the drawn slice), ngspice 45 with its shared library, Python 3 with numpy and pytest, KLayout's Python module (`$PYTHON_EXE`), GNU time, and the sky130A PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
+The project needs `signoff` (the sign-off command installed on the machine, which runs KLayout, Magic and Netgen for the drawn slice), ngspice 45 with its shared library, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and pytest, KLayout's Python module (`$PYTHON_EXE`), GNU time, and the sky130A PDK under `$PDK_ROOT`. The datasheet's plots need matplotlib, which CI does not use. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | writes the generated parent cells into `build/cells`, the slice's GDS into `build/gds` and its extraction into `build/pex`, then runs the convert bench at the typical corner, printing its figures |
-| `make test` | unit tests of the measurement code, the list of open items, then `signoff run` on `signoff/nevka.toml` and on `signoff/slice.toml`, each with one job a core, at most five and no more than fit the free memory, printing each run's wall and CPU time |
+| `make test` | unit tests of the measurement code and the model, the list of open items, then `signoff run` on `signoff/nevka.toml` and on `signoff/slice.toml`, each with one job a core, at most seven and no more than fit the free memory, printing each run's wall and CPU time |
 
-`make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing. `make layout` draws the slice alone, `make extract` extracts it through `signoff extract` and merges the parallel copies of each transistor, and `make crossings` runs the slice, noise and convert benches at the five crossings of `crossings/nevka.toml`, outside CI.
+`make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing, and `make flow` runs the logic's flow alone into `build/flow`. `PYTHONPATH=. python3 tools/plots.py SPEC` writes the datasheet's plots from the run folders of a sign-off run (`build/signoff/nevka/spec` by default). `make layout` draws the slice alone, `make extract` extracts it through `signoff extract` and merges the parallel copies of each transistor, and `make crossings` runs the slice, noise and convert benches at the five crossings of `crossings/nevka.toml`, outside CI.
 
 ## Contents
 
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit a file; `nevka_encoder`, `nevka_slice` and `nevka_core` are written by `tools/generate_cells.py` |
-| `tools/` | the generator of the parent cells, and `merge_parallel.py`, which merges identical transistors on the same nets of the slice's extraction into one instance with m |
-| `benches/` | the slice, trim, noise, timestep and convert benches, each a command that builds its deck and runs ngspice through its shared library |
+| `tools/` | the generator of the parent cells, `merge_parallel.py`, which merges identical transistors on the same nets of the slice's extraction into one instance with m, and `plots.py`, which writes the datasheet's plots |
+| `rtl/` | the calibration logic: synchronisers, controller, trim chain and the top with the kit clock gate |
+| `flow/` | the logic's OpenROAD-flow-scripts configuration, constraints and post-tree repair |
+| `model/` | the error-and-noise model: trim relation, calibration, comparators and encoder, spectrum, and the figures over mismatch draws |
+| `benches/` | the slice, trim, noise, timestep, convert and model benches, each a command that builds its decks and runs ngspice through its shared library, the logic's Icarus testbench and its runner, and the flow bench |
 | `nevka/` | the ngspice session and its halted transients, the benches' drive, and measurement code: level searches, trim step and range, offset sigma, DNL, codes, power, noise integration |
 | `layout/` | the slice's generator (`nevka_slice.py`, klayout.db alone) and the script that plots it |
 | `signoff/` | the sign-off configurations of the core and of the drawn slice, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossings, which includes the core's |
-| `tests/` | unit tests, and planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossings, and the plot of the slice layout |
+| `tests/` | unit tests, and planted faults in `tests/faults/` (the tap bank on the true bits, moved in schematic and layout; the input quad's gate order, in the layout; the CAL_START stages reset low, in the logic) |
+| `doc/` | datasheet with its plots, design review, design failures, crossings, and the plot of the slice layout |
