@@ -181,7 +181,7 @@ The slice bench stood for the other seven slices with 43, 143 and 37 fF on PHS, 
 
 Calibration logic in d_cosim
 ----------------------------
-The convert bench was to calibrate nevka_core through the RTL in d_cosim. Three faults were met. The Icarus shim of d_cosim holds one 32-bit word a port, so a single 219-bit output vector corrupted memory (every width above 32 bits that was not a multiple of 32, and also 224 and 256 bits, stopped the run), and the wrapper now carries the trim codes as seven 31-bit ports, one a bit position. With that wrapper the RTL alone, driven by fixed comparator outputs, reached CAL_DONE 73 clocks after CAL_START with the expected codes. With the core in the loop, the first transient solution did not finish within five minutes under KLU, while the same deck without the dac bridges started at once. Under the sparse solver the transient started, but faulted inside the first clock when run in halted steps, and ran about ten times slower than the core alone when run straight through. The benches therefore still calibrate with the controller's bisection written in Python, and the trial stays off the product until the bridges work with the core.
+The convert bench was to calibrate nevka_core through the RTL in d_cosim. The Icarus shim of d_cosim holds one 32-bit word a port, so a single 219-bit output vector corrupted memory (every width above 32 bits that was not a multiple of 32, and also 224 and 256 bits, stopped the run), and the wrapper now carries the trim codes as seven 31-bit ports, one a bit position. With that wrapper the RTL alone, driven by fixed comparator outputs, reached CAL_DONE 73 clocks after CAL_START with the expected codes. With the core in the loop, the first transient solution did not finish within five minutes under KLU, while the same deck without the dac bridges started at once. Driving each trim line as a current from the bridge into its 2 kohm resistance to ground, which is the same circuit, KLU solved at once, provided TM was low at the first solution and raised at the first halt. At tt the core then reached CAL_DONE about 73 clocks after CAL_START, at 13.2 s of CPU a clock against 13.5 s with static trim lines, so the logic itself costs nothing measurable. A fault seen once in the first clock under the sparse solver did not recur. The benches still calibrate with the controller's bisection written in Python, because the 73 clocks at three corners would add about 50 core-minutes, and the first solution with TM high and the other corners are untried.
 
 Model's shift between the modes in the trim array
 -------------------------------------------------

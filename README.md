@@ -61,7 +61,7 @@ The logic (`rtl/`) synchronises TM and CAL_START on the free-running clock with 
 
 The flow bench (`benches/flow.py`, `flow/`) takes the RTL through OpenROAD-flow-scripts on sky130hd with the slang front end, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate and a clock of 5 ns. Comparator decisions arrive 2.5 ns after the clock pin's edge, the tester's inputs 1.0 ns, and outputs leave 1.0 ns before the next edge, each trim line loaded with 50 fF. The routed block holds 1,949 cells (355 flip-flops) in 21,825 um2 of a 229 um square. Its power from the flow's report is 6.23 mW at the slow corner and 9.05 mW at the fast one with the flow's default activity and the clock gate open, which is the logic shifting or calibrating. In conversion the gate is closed and the logic draws its leakage, 13.9 uW at the slow corner, beside the core's 7.29 mW at tt. RST_N has no synchroniser, so it must be released in step with CLK.
 
-The convert, trim and model benches calibrate with the controller's bisection written in Python, one decision a step, because a transient holds no noise. Driving the core from the RTL in d_cosim failed so far (Design failures, Calibration logic in d_cosim), and stands in `signoff/pending`.
+The convert, trim and model benches calibrate with the controller's bisection written in Python, one decision a step, because a transient holds no noise. The core has reached CAL_DONE with the RTL in the loop through d_cosim outside the benches (Design failures, Calibration logic in d_cosim), but no bench calibrates that way yet, which stands in `signoff/pending`.
 
 ## Layout
 
