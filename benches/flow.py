@@ -9,7 +9,6 @@ from pathlib import Path
 
 from nevka import bench
 
-ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "nevka_logic"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
@@ -21,15 +20,6 @@ class FlowError(Exception):
     pass
 
 
-def folder():
-    """The run folder: signoff's own, or the one given on the command line."""
-    if "SIGNOFF_DIR" in os.environ:
-        return Path(os.environ["SIGNOFF_DIR"])
-    if len(sys.argv) == 2:
-        return Path(sys.argv[1]).resolve()
-    raise FlowError("give the run folder, or run under signoff")
-
-
 def run_flow(work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -39,7 +29,7 @@ def run_flow(work):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     log = work / "flow.log"
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}",
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={bench.ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}",
                "FLOW_VARIANT=base", "NUM_CORES=1"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with log.open("w") as output:
@@ -129,7 +119,7 @@ def cells(report_log):
 
 
 def flow():
-    run = folder()
+    run = bench.run_folder(sys.argv[1] if len(sys.argv) == 2 else None)
     work = run / "orfs"
     cpu, peak_kb = run_flow(work)
 

@@ -38,7 +38,7 @@ def run_tool(command, log):
 
 
 def logic():
-    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else bench.ROOT / "build" / "logic"
+    folder = bench.run_folder(bench.ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
     sources = sorted((bench.ROOT / "rtl").glob("*.sv"))
     if not sources:

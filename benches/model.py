@@ -33,10 +33,8 @@ AGREEMENT_CORNER = "tt"
 
 def held_in_array(run, session, clocks, edge):
     """Differential input held by each comparator of the array just before its tail turns on."""
-    points = session.vector("time")
-    evaluate = measure.crossing(points, session.vector("v(phe)"), run.vdd / 2, clocks.edge_time(edge), rising=True) - 10e-12
-    return np.array([session.value_at(f"v(xc{position}.inp)", evaluate) - session.value_at(f"v(xc{position}.inn)", evaluate)
-                     for position in comparators.POSITIONS])
+    return core.held_differences(run, session, clocks, edge, comparators.POSITIONS, phase=lambda _: "v(phe)",
+                                 instance="xc{}".format)
 
 
 def decision_times(run, session, clocks, edges):
@@ -57,19 +55,6 @@ def evaluate_window(run, session, clocks, edge):
     phase = session.vector("v(phe)")
     start = measure.crossing(points, phase, run.vdd / 2, clocks.edge_time(edge), rising=True)
     return measure.crossing(points, phase, run.vdd / 2, start, rising=False) - start
-
-
-class Logged:
-    """Decisions of the array with the edge and inputs of each, for the regeneration fit."""
-
-    def __init__(self, array):
-        self.array, self.edges, self.inputs = array, [], []
-
-    def __call__(self, levels):
-        above = self.array.decide_inputs(levels)
-        self.edges.append(self.array.clocks.edge)
-        self.inputs.append(np.array(levels))
-        return above
 
 
 def array_figures(run, session):
@@ -94,7 +79,7 @@ def array_figures(run, session):
     # conversion on the taps, then the levels across the trim
     array.set_test_mode(False)
     own_shifts = held_in_array(run, session, array.clocks, array.clocks.edge) - in_test
-    logged = Logged(array)
+    logged = comparators.Recorded(array)
     array.set_codes(64 * ones)
     middle = measure.search(logged, taps - OFFSET_WINDOW, taps + OFFSET_WINDOW, OFFSET_STEPS)
     highest = comparators.level_at(array, 127 * ones, middle + 63 * STEP_BOUNDS[0], middle + 63 * STEP_BOUNDS[1], END_STEPS)

@@ -12,19 +12,6 @@ WINDOW = 0.04
 STEPS = 13
 
 
-class Recorded:
-    """Decisions of the array together with the inputs that made them, in order."""
-
-    def __init__(self, array):
-        self.array, self.inputs, self.decisions = array, [], []
-
-    def __call__(self, levels):
-        above = self.array.decide_inputs(levels)
-        self.inputs.append(np.array(levels))
-        self.decisions.append(above)
-        return above
-
-
 def array_for(run, session, max_step, clocks):
     array = comparators.Array(run, session, comparators.WARM_CLOCKS + clocks, positions=POSITIONS, max_step=max_step)
     array.set_codes(np.full(POSITIONS.size, 64))
@@ -51,7 +38,7 @@ def timestep():
     taps = np.array([run.tap(position) for position in POSITIONS])
 
     started = time.process_time()
-    reference = Recorded(array_for(run, session, REFERENCE_STEP, 3 * STEPS))
+    reference = comparators.Recorded(array_for(run, session, REFERENCE_STEP, 3 * STEPS))
     levels = measure.search(reference, taps - WINDOW, taps + WINDOW, STEPS)
     reference_cost = (time.process_time() - started) / (reference.array.clocks.edge + 1)
 

@@ -23,7 +23,7 @@ Summary
    * - Latency
      - the sample taken at rising edge n of CLK is on D[4:0] after edge n+1
    * - Calibration
-     - 73 clocks from CAL_START to CAL_DONE
+     - 73 clocks from CAL_START to CAL_DONE (logic bench, RTL in Icarus, CI run of fd3742b)
    * - Trim
      - 7 bits a comparator, code 64 after reset, 217 bits in one scan chain
 
@@ -82,7 +82,7 @@ While CLK is low the comparators track VIN and their taps onto matched capacitor
 Test mode and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With TM high every comparator samples its own tap on both inputs. A rising CAL_START, seen by the logic while TM is high, starts a calibration of all 31 comparators at once, and the start clears CAL_DONE. The controller runs seven bisection steps from the most significant trim bit. At each step it sets the trial bit in every code, discards the two decisions that the change can disturb, counts the next eight, and keeps the bit where five or more of them are 1. CAL_DONE rises 73 clocks after the first edge at which CAL_START is high at the pin. Because a 1 keeps the bit, each calibrated level ends within one trim step below its tap, about half a step below on average.
+With TM high every comparator samples its own tap on both inputs. A rising CAL_START, seen by the logic while TM is high, starts a calibration of all 31 comparators at once, and the start clears CAL_DONE. The controller runs seven bisection steps from the most significant trim bit. At each step it sets the trial bit in every code, discards the two decisions that the change can disturb, counts the next eight, and keeps the bit where five or more of them are 1. CAL_DONE rises 73 clocks after the first edge at which CAL_START is high at the pin (logic bench, RTL in Icarus, CI run of fd3742b). Because a 1 keeps the bit, each calibrated level ends within one trim step below its tap, about half a step below on average.
 
 TM and CAL_START are synchronised on the free-running clock, and the CAL_START stages and their edge history reset to 1, so a CAL_START held high through RST_N starts nothing. TM falling, SCAN_EN rising or RST_N aborts a calibration with CAL_DONE low. Outside TM, scan and calibration a kit clock gate stops the logic's clock, so in conversion the logic draws leakage only.
 
@@ -124,9 +124,9 @@ Timing
    * - Outputs of the logic (SCAN_OUT, CAL_DONE)
      - valid at least 1.0 ns before the next rising edge of CLK, as the flow times them
    * - CAL_START to CAL_DONE
-     - 73 clocks
+     - 73 clocks (logic bench, RTL in Icarus)
    * - Comparator decision at 2 mV overdrive, bottom tap, code 127, extracted drawn slice
-     - at most 1.43 ns (slice bench, ss_cold)
+     - at most 1.43 ns (slice bench, ss_cold, CI run of fd3742b)
 
 Results
 -------
@@ -264,30 +264,32 @@ Every figure below is from the CI run of commit fd3742b on a clean clone, which 
      -
      - flow bench, OpenROAD at the slow and fast Liberty corners
 
-The power of the calibration logic from the flow's report is 6.23 mW at the slow Liberty corner and 9.05 mW at the fast one while it shifts or calibrates at 200 MHz, and its leakage is 13.9 uW at the slow corner, which is all that it draws in conversion with its clock gate closed. The SNDR and SFDR are limited by the shift between test mode and conversion, a bow of up to 20 mV over the range at tt, and by the aperture spread, both of which the front end has yet to meet. The transistor figures use the schematic's estimated wire loads, which are lighter than the drawn slice's (5 fF against about 19.5 fF on each amplifier output), so the array's ranges and the power are optimistic.
+In the flow bench of the same run, the power of the calibration logic from the flow's report is 6.23 mW at the slow Liberty corner and 9.05 mW at the fast one while it shifts or calibrates at 200 MHz, and its leakage is 13.9 uW at the slow corner, which is all that it draws in conversion with its clock gate closed. The SNDR and SFDR are limited by the shift between test mode and conversion, a bow of up to 20 mV over the range at tt (convert bench, schematic), and by the aperture spread, both of which the front end has yet to meet. The transistor figures use the schematic's estimated wire loads, which are lighter than the drawn slice's (5 fF against about 19.5 fF on each amplifier output), so the array's ranges and the power are optimistic.
+
+The slice's size and plot are from its drawn layout (``layout/nevka_slice.py``) as checked by DRC and LVS in the same run.
 
 Plots
 -----
 
 .. figure:: transfer_dnl.png
 
-   Trimmed transition levels and DNL per code, trim bench, tt sample 1, schematic.
+   Trimmed transition levels and DNL per code, trim bench, tt sample 1, schematic, CI run of fd3742b.
 
 .. figure:: trim_step.png
 
-   Mean trim step (code 0 to 127) and the step across the middle carry (63 to 64) per position, trim bench, sample 1 at each corner, schematic.
+   Mean trim step (code 0 to 127) and the step across the middle carry (63 to 64) per position, trim bench, sample 1 at each corner, schematic, CI run of fd3742b.
 
 .. figure:: aperture_shift.png
 
-   Aperture delay after the clock pin's edge and shift of the held input between test mode and conversion, per position, convert bench, schematic.
+   Aperture delay after the clock pin's edge and shift of the held input between test mode and conversion, per position, convert bench, schematic, CI run of fd3742b.
 
 .. figure:: spectrum.png
 
-   Spectrum of a -1 dBFS tone at 99.6 MHz (2039 periods in 4096 samples), the model's median draw with the parameters of the model bench at tt, sample 1.
+   Spectrum of a -1 dBFS tone at 99.6 MHz (2039 periods in 4096 samples), the model's median draw with the parameters that the model bench measured on the schematic at tt, sample 1, CI run of fd3742b.
 
 .. figure:: nevka_slice.png
 
-   Layout of the four-comparator slice, 461.95 um by 104.5 um.
+   Layout of the four-comparator slice, 461.95 um by 104.5 um, drawn by layout/nevka_slice.py.
 
 A plot of power by block is not given, because the convert bench measures only the total from the supply and reference currents.
 

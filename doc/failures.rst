@@ -186,3 +186,15 @@ The convert bench was to calibrate nevka_core through the RTL in d_cosim. The Ic
 Model's shift between the modes in the trim array
 -------------------------------------------------
 The model bench takes each comparator's shift between test mode and conversion, in the array where every comparator has its own input, from the held input difference just before the tail turns on. At tt the model's calibrated codes then match the transistors' at the middle positions but run up to 7 codes high at positions 24 to 31, which gives an agreement of 0.17 to 0.19 LSB rms against 0.2. The decision level also moves with the input common mode, which differs between the modes (DR-25) and which the held difference does not see. It stays as measured.
+
+Model bench shadowed the model package
+--------------------------------------
+The first model bench run simulated every block and then failed on its first call into the model, because Python puts a script's own folder first on its path, so ``import model`` in benches/model.py imported the script itself. The bench now runs with ``python3 -P``, which leaves that folder off the path.
+
+Flow routing took most of the CPU
+---------------------------------
+The first runs of the logic through the flow took 22 and then 7 minutes of CPU, nearly all of it in detailed routing, because the 255 pins and the wide reset and shift-enable nets crowded a core at 40% utilisation. Utilisation 30%, placement padding of one and two sites, one access point a pin and a fanout limit of 16 brought a run to about 4 minutes with no routing violation.
+
+Planted logic fault hidden by the synchroniser
+----------------------------------------------
+A first planted fault reset only the CAL_START edge history to 0. It changed nothing, because the history copies the synchroniser's output on the first clock after reset while TM is still being synchronised, so the bench could not catch it. The planted fault now resets both CAL_START stages and the history to 0, which starts a calibration when RST_N is released with TM and CAL_START high, and the logic bench catches it.

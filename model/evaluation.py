@@ -54,23 +54,27 @@ def figures(parameters, draws=DRAWS, samples=SAMPLES, periods=PERIODS):
     if samples < SAMPLES:
         raise ValueError(f"a record needs at least {SAMPLES} samples, not {samples}")
     tone = converter.coherent_tone(parameters, samples, periods)
-    step_sizes, unresolved = steps(parameters), window(parameters)
-    mean, spread = np.mean(parameters.tm_offsets), np.std(parameters.tm_offsets, ddof=1)
-
     sndr, sfdr, drawn, codes = [], [], [], []
     for seed in range(1, draws + 1):
-        rng = np.random.default_rng(seed)
-        offsets = rng.normal(mean, spread, POSITIONS)
-        trimmed = calibration.calibrate(
-            offsets, step_sizes, lambda overdrive: converter.decide(overdrive, parameters.noise, unresolved, rng))
-        levels = conversion_levels(parameters.taps, offsets, step_sizes, trimmed, parameters.shifts)
-        output = converter.convert(tone, levels, parameters, samples, rng)
+        offsets, trimmed, output = draw(parameters, seed, tone, samples)
         sndr.append(spectrum.sndr(output, periods))
         sfdr.append(spectrum.sfdr(output, periods))
         drawn.append(offsets)
         codes.append(trimmed)
     return Figures(float(np.median(sndr)), float(np.median(sfdr)), np.array(sndr), np.array(sfdr), np.array(drawn),
                    np.array(codes))
+
+
+def draw(parameters, seed, tone, samples):
+    """One offset set drawn with its seed from the measured test-mode offsets, its calibrated codes, and the output
+    codes of the tone."""
+    rng = np.random.default_rng(seed)
+    step_sizes, unresolved = steps(parameters), window(parameters)
+    offsets = rng.normal(np.mean(parameters.tm_offsets), np.std(parameters.tm_offsets, ddof=1), POSITIONS)
+    trimmed = calibration.calibrate(
+        offsets, step_sizes, lambda overdrive: converter.decide(overdrive, parameters.noise, unresolved, rng))
+    levels = conversion_levels(parameters.taps, offsets, step_sizes, trimmed, parameters.shifts)
+    return offsets, trimmed, converter.convert(tone, levels, parameters, samples, rng)
 
 
 def predict_levels(parameters, shifts):

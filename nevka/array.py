@@ -88,6 +88,20 @@ class Array:
         return self.decide()
 
 
+class Recorded:
+    """Decisions of an array together with the edge and inputs that made them, in order."""
+
+    def __init__(self, array):
+        self.array, self.edges, self.inputs, self.decisions = array, [], [], []
+
+    def __call__(self, levels):
+        above = self.array.decide_inputs(levels)
+        self.edges.append(self.array.clocks.edge)
+        self.inputs.append(np.array(levels))
+        self.decisions.append(above)
+        return above
+
+
 def calibrate(array):
     """The controller's search: seven steps from the MSB with both inputs on the tap, a bit kept on a 1.
 

@@ -59,6 +59,15 @@ def conditions():
         raise SimulationError(f"not run under signoff: {missing} unset") from None
 
 
+def run_folder(default=None):
+    """signoff's run folder, or the given one when a bench is run by hand."""
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    if default is None:
+        raise SimulationError("give the run folder, or run under signoff")
+    return Path(default).resolve()
+
+
 def deck(run, title, parents, body):
     """Write the deck: signoff's header and cells, the parent cells, then the bench."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()

@@ -95,3 +95,12 @@ def test_hierarchical_slice_from_signoff_is_its_schematic(tmp_path, monkeypatch)
                        "Xc0 A B\n+ nevka_comparator\n.ends nevka_slice\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert bench.view("nevka_slice") == "schematic"
+
+
+def test_run_folder_from_signoff_or_by_hand(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.run_folder("/elsewhere") == tmp_path
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert bench.run_folder(tmp_path / "by_hand") == tmp_path / "by_hand"
+    with pytest.raises(SimulationError):
+        bench.run_folder()

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 import model
-from model import calibration, converter, evaluation, spectrum
+from model import converter, evaluation, spectrum
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -93,14 +93,9 @@ def aperture_shift(spec, out):
 def spectrum_plot(spec, out):
     parameters = model.load(run_folder(spec, "model", "tt", 1) / "parameters.json")
     result = model.figures(parameters)
-    draw = int(np.argsort(result.sndr_draws)[len(result.sndr_draws) // 2])
-    rng = np.random.default_rng(draw + 1)
-    offsets = rng.normal(np.mean(parameters.tm_offsets), np.std(parameters.tm_offsets, ddof=1), parameters.taps.size)
-    steps, unresolved = evaluation.steps(parameters), evaluation.window(parameters)
-    codes = calibration.calibrate(offsets, steps, lambda overdrive: converter.decide(overdrive, parameters.noise, unresolved, rng))
-    levels = evaluation.conversion_levels(parameters.taps, offsets, steps, codes, parameters.shifts)
+    median = int(np.argsort(result.sndr_draws)[len(result.sndr_draws) // 2]) + 1
     tone = converter.coherent_tone(parameters, evaluation.SAMPLES, evaluation.PERIODS)
-    output = converter.convert(tone, levels, parameters, evaluation.SAMPLES, rng)
+    _, _, output = evaluation.draw(parameters, median, tone, evaluation.SAMPLES)
     bins = spectrum.power(output - np.mean(output))
     frequency = np.arange(bins.size) * parameters.fclk / evaluation.SAMPLES
     relative = 10 * np.log10(np.maximum(bins, 1e-30) / bins[evaluation.PERIODS])
@@ -109,7 +104,7 @@ def spectrum_plot(spec, out):
     axes.set_ylim(-100, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
-    axes.set_title(f"model, tt sample 1, draw {draw + 1}: SNDR {spectrum.sndr(output, evaluation.PERIODS):.2f} dB, "
+    axes.set_title(f"model, tt sample 1, draw {median}: SNDR {spectrum.sndr(output, evaluation.PERIODS):.2f} dB, "
                    f"SFDR {spectrum.sfdr(output, evaluation.PERIODS):.1f} dBc", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "spectrum.png", dpi=100)

@@ -49,17 +49,17 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | worst setup and hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.226 ns and 0.131 ns | | | flow |
 | routing violations of the logic | none | 0 | | | flow |
 
-Each figure is from the CI run of commit fd3742b on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0. The three slice rows are simulations of the drawn slice, extracted (capacitance only). Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
+Each figure is from the CI run of commit fd3742b on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0. The three slice rows are simulations of the drawn slice, extracted (capacitance only). The SNDR, SFDR and agreement rows come from the error-and-noise model, on parameters that the model bench measured on the schematic at the same corner and sample (the agreement compares the model with the schematic's trimmed levels). The logic rows are RTL simulations in Icarus and the flow rows come from the routed logic in OpenROAD, on which no analog corner bears. Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
-The model bench simulates its own sample at its corner, then runs the model. On the array, where every comparator has its own input, it searches each comparator's level at codes 64, 0 and 127 in conversion, takes the shift of each comparator between the modes from its held input difference, and fits the latch's regeneration time constant to the decision time against the overdrive of every decision of the code-64 search. On nevka_core it reads the shift between the modes and the aperture delay of every comparator with VIN on taps 1, 8, 16, 24 and 31, each flat and on a 0.2 V/ns slope, and takes each comparator's figures at its own tap between them. Noise comes from .noise at taps 1 and 31. The model draws 20 offset sets from the measured spread (seeds 1 to 20), calibrates each as the controller does with noise and the majority of eight, and converts a -1 dBFS tone of 2039 periods in 4096 samples. At tt the transistors are also calibrated and their trimmed levels searched, which the model predicts from the same parameters. The SNDR misses at ss_cold and by up to 0.2 dB at tt and ff_hot, because the core's shift between the modes (a bow of up to 20 mV at tt) and its aperture spread (93 ps at tt, 140 to 145 ps at ss_cold, 34 to 35 ps at ff_hot) wait on the front end.
+The model bench simulates its own sample at its corner, then runs the model. On the array, where every comparator has its own input, it searches each comparator's level at codes 64, 0 and 127 in conversion, takes the shift of each comparator between the modes from its held input difference, and fits the latch's regeneration time constant to the decision time against the overdrive of every decision of the code-64 search. On nevka_core it reads the shift between the modes and the aperture delay of every comparator with VIN on taps 1, 8, 16, 24 and 31, each flat and on a 0.2 V/ns slope, and takes each comparator's figures at its own tap between them. Noise comes from .noise at taps 1 and 31. The model draws 20 offset sets from the measured spread (seeds 1 to 20), calibrates each as the controller does with noise and the majority of eight, and converts a -1 dBFS tone of 2039 periods in 4096 samples. At tt the transistors are also calibrated and their trimmed levels searched, which the model predicts from the same parameters. In that CI run the SNDR missed at ss_cold and by up to 0.2 dB at tt and ff_hot, because the core's shift between the modes (a bow of up to 20 mV at tt) and its aperture spread (93 ps at tt, 140 to 145 ps at ss_cold, 34 to 35 ps at ff_hot, as the model bench measured them on the schematic core) wait on the front end.
 
 ## Calibration logic
 
 The logic (`rtl/`) synchronises TM and CAL_START on the free-running clock with two flip-flops each, the CAL_START stages and the edge history resetting to 1, and starts a calibration on a rising CAL_START seen while TM is high. A shared step counter and one ones counter a comparator run the seven bisection steps, each of two discarded and eight counted decisions, and the 217 trim flip-flops are both the controller's result and the scan chain. A kit clock gate (sky130_fd_sc_hd__dlclkp_1) stops the controller and the chain outside test mode, scan and calibration. The logic bench (`benches/logic_tb.sv`) runs it in Icarus around a behavioural array of 31 comparators with fixed-seed offsets (6.5 mV sigma), trim steps (1.1 to 2.0 mV) and noise (0.45 mV), through a calibration from reset, the mode-change sequences, scan loads and reads, and the reset test, and it rebuilds each calibrated code from the decisions that the array sent.
 
-The flow bench (`benches/flow.py`, `flow/`) takes the RTL through OpenROAD-flow-scripts on sky130hd with the slang front end, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate and a clock of 5 ns. Comparator decisions arrive 2.5 ns after the clock pin's edge, the tester's inputs 1.0 ns, and outputs leave 1.0 ns before the next edge, each trim line loaded with 50 fF. The routed block holds 1,949 cells (355 flip-flops) in 21,825 um2 of a 229 um square. Its power from the flow's report is 6.23 mW at the slow corner and 9.05 mW at the fast one with the flow's default activity and the clock gate open, which is the logic shifting or calibrating. In conversion the gate is closed and the logic draws its leakage, 13.9 uW at the slow corner, beside the core's 7.29 mW at tt. RST_N has no synchroniser, so it must be released in step with CLK.
+The flow bench (`benches/flow.py`, `flow/`) takes the RTL through OpenROAD-flow-scripts on sky130hd with the slang front end, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate and a clock of 5 ns. Comparator decisions arrive 2.5 ns after the clock pin's edge, the tester's inputs 1.0 ns, and outputs leave 1.0 ns before the next edge, each trim line loaded with 50 fF. In the CI run of fd3742b the routed block held 1,949 cells (355 flip-flops) in 21,825 um2 of a 229 um square. Its power from the flow's report was 6.23 mW at the slow corner and 9.05 mW at the fast one with the flow's default activity and the clock gate open, which is the logic shifting or calibrating. In conversion the gate is closed and the logic draws its leakage, 13.9 uW at the slow corner, beside the core's 7.29 mW at tt (convert bench, schematic, same run). RST_N has no synchroniser, so it must be released in step with CLK.
 
 The convert, trim and model benches calibrate with the controller's bisection written in Python, one decision a step, because a transient holds no noise. The core has reached CAL_DONE with the RTL in the loop through d_cosim outside the benches (Design failures, Calibration logic in d_cosim), but no bench calibrates that way yet, which stands in `signoff/pending`.
 
