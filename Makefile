@@ -13,7 +13,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), int(20
 # same figures; five jobs of the four-clock deck showed no difference within the drift
 export GLIBC_TUNABLES = glibc.malloc.hugetlb=1
 
-.PHONY: all cells layout extract convert test unit signoff pending bench crossings flow clean
+.PHONY: all cells layout extract views convert test unit signoff pending bench crossings flow clean
 
 all: cells layout extract convert
 
@@ -33,6 +33,12 @@ build/pex/nevka_slice.spice: build/gds/nevka_slice.gds tools/merge_parallel.py t
 	signoff extract -D pex= $(SLICE) nevka_slice
 	$(PYTHON) tools/merge_parallel.py build/extracted/nevka_slice.spice $@
 
+# the slice's LEF abstract, which signoff's lef and rebuilt checks compare with the layout and the committed copy
+views: build/views/nevka_slice.lef
+
+build/views/nevka_slice.lef: build/gds/nevka_slice.gds tools/write_lef.py
+	$(PYTHON_EXE) tools/write_lef.py $< $@
+
 convert:
 	signoff sim $(CONFIG) convert --corner tt
 
@@ -44,7 +50,7 @@ CROSSINGS := ss_cold_1v9,ss_hot,ff_hot_1v7,ff_res_high,ss_res_low
 crossings: cells extract
 	signoff sim crossings/nevka.toml slice noise convert --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
-test: cells layout extract unit pending signoff
+test: cells layout extract views unit pending signoff
 
 unit:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; echo "unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
