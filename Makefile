@@ -57,10 +57,13 @@ unit:
 
 # the core's configuration, then the drawn slice's; both must end OPEN or PASS
 TIMED = /usr/bin/time -f "$(1): %e s wall, %U s user and %S s system CPU, largest process %M kB"
+# the slice's run takes one more core beside the core's, and its log follows the core's
 signoff:
-	@echo "signoff run with $(JOBS) jobs"; \
+	@echo "signoff run with $(JOBS) jobs, and the slice's beside it with one"; \
+	mkdir -p build; \
+	( $(call TIMED,signoff run of the slice) signoff run -j 1 $(SLICE) > build/signoff_slice.log 2>&1 ) & slice_job=$$!; \
 	$(call TIMED,signoff run of the core) signoff run -j $(JOBS) $(CONFIG); status=$$?; \
-	$(call TIMED,signoff run of the slice) signoff run -j $(JOBS) $(SLICE); slice=$$?; \
+	wait $$slice_job; slice=$$?; cat build/signoff_slice.log; \
 	[ $$status -eq 0 ] && [ $$slice -eq 0 ]
 
 # the logic's flow bench by hand, into build/flow

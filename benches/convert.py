@@ -4,9 +4,11 @@ import time
 import numpy as np
 
 from nevka import array as comparators
-from nevka import bench, core, measure
+from nevka import bench, core, logic, measure
 
 STEADY_CLOCKS = 2
+# clocks that the transient allows from CAL_START to CAL_DONE; the logic bench holds the count to its limit
+CALIBRATION_LIMIT = 90
 
 
 def convert():
@@ -18,24 +20,38 @@ def convert():
     mid_code[0] = run.vrefn - 0.5 * run.lsb
     # code 0 first, then for each tap: on the tap, on a slope through it, and mid-code above it
     staircase = [("mid", 0)] + [(kind, position) for position in positions for kind in ("tap", "slope", "mid")]
-    planned = comparators.WARM_CLOCKS + 7 + STEADY_CLOCKS + comparators.MODE_CLOCKS + 1 + len(staircase) + 2
+    planned = 1 + comparators.MODE_CLOCKS + CALIBRATION_LIMIT + STEADY_CLOCKS + comparators.MODE_CLOCKS + 1 + len(staircase) + 2
     lead = core.lead(run)
-    path = bench.deck(run, "convert whole core", ["nevka_core"], core.circuit(run, run.tap(16)))
+    compiled = logic.compile_logic(run.folder)
+    trims = [logic.trim_node(position, bit) for position in positions for bit in range(7)]
+    path = bench.deck(run, "convert whole core with its calibration logic", ["nevka_core"],
+                      core.circuit(run, run.tap(16), trims) + logic.circuit(run, compiled))
     session = bench.transient_session(run, "convert", path)
-    saved = core.saved_nodes() + [f"v(d{bit})" for bit in range(5)]
-    saved += ["v(supply)", "i(vvdd)", "v(refp_source)", "i(vrefp)", "v(refn_source)", "i(vrefn)"]
+    saved = core.saved_nodes() + [f"v(d{bit})" for bit in range(5)] + [f"v({trim})" for trim in trims]
+    saved += ["v(cal_done)", "v(supply)", "i(vvdd)", "v(refp_source)", "i(vrefp)", "v(refn_source)", "i(vrefn)"]
     array = comparators.Array(run, session, planned, tap_nodes=core.tap, saved=saved)
-    array.set_test_mode(True)
+    array.set_test_mode(False)
     started = time.process_time()
     source = bench.Input(session, run.tap(16), lead, core.SLOPE_TAIL)
-    array.set_codes(np.full(positions.size, 64))
-    array.clocks.skip(comparators.WARM_CLOCKS)
-    taps = array.taps()
 
-    # calibration in test mode, then the held inputs it leaves
-    codes = comparators.calibrate(array)
+    # reset released in step with CLK, then calibration by the logic in test mode
+    # TM rises only after the first solution: with the logic in the circuit, KLU has solved it with TM low alone
+    array.clocks.next()
+    session.command(f"alter vrst_n dc={run.vdd}")
+    array.set_test_mode(True)
+    taps = array.taps()
+    session.command(f"alter vcal_start dc={run.vdd}")
+    first = array.clocks.edge + 1
+    while session.value_at("v(cal_done)", array.clocks.next()) < run.vdd / 2:
+        if array.clocks.edge - first >= CALIBRATION_LIMIT:
+            raise measure.MeasurementError(f"CAL_DONE was still low {CALIBRATION_LIMIT} clocks after CAL_START")
+    calibration_clocks = array.clocks.edge + 1 - first
+    moment = array.clocks.read_time(array.clocks.edge)
+    levels = np.array([session.value_at(f"v({trim})", moment) for trim in trims]).reshape(positions.size, 7) > run.vdd / 2
+    codes = (levels * (1 << np.arange(7))).sum(axis=1)
     array.clocks.skip(STEADY_CLOCKS)
     in_test = core.held_differences(run, session, array.clocks, array.clocks.edge, positions)
+    session.command("alter vcal_start dc=0")
 
     # staircase in conversion
     array.set_test_mode(False)
@@ -82,7 +98,8 @@ def convert():
         for row in zip(positions, taps, codes, 1e3 * shifts, 1e12 * delays):
             table.write(",".join(f"{value:.6g}" for value in row) + "\n")
     print("codes: " + " ".join(map(str, output)), flush=True)
-    print("calibrated trim codes: " + " ".join(map(str, codes)), flush=True)
+    print(f"calibration by the logic: CAL_DONE high {calibration_clocks} clocks after CAL_START, trim codes "
+          + " ".join(map(str, codes)), flush=True)
     print("shift between test mode and conversion: " + " ".join(f"{position}: {1e3 * shift:+.3f} mV" for position, shift in zip(positions, shifts)), flush=True)
     print("aperture delay after the clock pin's edge: " + " ".join(f"{position}: {1e12 * delay:.1f} ps" for position, delay in zip(positions, delays)), flush=True)
     clocks = array.clocks.edge + 1

@@ -181,7 +181,7 @@ The slice bench stood for the other seven slices with 43, 143 and 37 fF on PHS, 
 
 Calibration logic in d_cosim
 ----------------------------
-The convert bench was to calibrate nevka_core through the RTL in d_cosim. The Icarus shim of d_cosim holds one 32-bit word a port, so a single 219-bit output vector corrupted memory (every width above 32 bits that was not a multiple of 32, and also 224 and 256 bits, stopped the run), and the wrapper now carries the trim codes as seven 31-bit ports, one a bit position. With that wrapper the RTL alone, driven by fixed comparator outputs, reached CAL_DONE 73 clocks after CAL_START with the expected codes. With the core in the loop, the first transient solution did not finish within five minutes under KLU, while the same deck without the dac bridges started at once. Driving each trim line as a current from the bridge into its 2 kohm resistance to ground, which is the same circuit, KLU solved at once, provided TM was low at the first solution and raised at the first halt. At tt the core then reached CAL_DONE about 73 clocks after CAL_START, at 13.2 s of CPU a clock against 13.5 s with static trim lines, so the logic itself costs nothing measurable. A fault seen once in the first clock under the sparse solver did not recur. The benches still calibrate with the controller's bisection written in Python, because the 73 clocks at three corners would add about 50 core-minutes, and the first solution with TM high and the other corners are untried.
+The convert bench was to calibrate nevka_core through the RTL in d_cosim. The Icarus shim of d_cosim holds one 32-bit word a port, so a single 219-bit output vector corrupted memory (every width above 32 bits that was not a multiple of 32, and also 224 and 256 bits, stopped the run), and the wrapper now carries the trim codes as seven 31-bit ports, one a bit position. With that wrapper the RTL alone, driven by fixed comparator outputs, reached CAL_DONE 73 clocks after CAL_START with the expected codes. With the core in the loop, the first transient solution did not finish within five minutes under KLU, while the same deck without the dac bridges started at once. Driving each trim line as a current from the bridge into its 2 kohm resistance to ground, which is the same circuit, KLU solved at once, provided TM was low at the first solution and raised at the first halt. At tt the core then reached CAL_DONE about 73 clocks after CAL_START, at 13.2 s of CPU a clock against 13.5 s with static trim lines, so the logic itself costs nothing measurable. A fault seen once in the first clock under the sparse solver did not recur. The convert bench now calibrates the core this way at every corner, with TM raised after the first solution.
 
 Model's shift between the modes in the trim array
 -------------------------------------------------
@@ -198,3 +198,12 @@ The first runs of the logic through the flow took 22 and then 7 minutes of CPU, 
 Planted logic fault hidden by the synchroniser
 ----------------------------------------------
 A first planted fault reset only the CAL_START edge history to 0. It changed nothing, because the history copies the synchroniser's output on the first clock after reset while TM is still being synchronised, so the bench could not catch it. The planted fault now resets both CAL_START stages and the history to 0, which starts a calibration when RST_N is released with TM and CAL_START high, and the logic bench catches it.
+
+Device bypass in the transient settings
+---------------------------------------
+Bypass (ngspice's option bypass=1), which skips a device's evaluation while its terminal voltages stay within the tolerances, cut eight clocks of the array at tt from 10.3 s to 8.2 s a clock with the same number of time points. The timestep bench with it at ff_hot then decided differently from the 5 ps run at up to 0.415 mV of overdrive, against the row's 0.2 mV, because the skipped evaluations shift the amplifier's small differential currents near the decision. Bypass is not used. Raising the iteration limit a time point (itl4 = 30), a damped trapezoidal rule (xmu = 0.4), looser absolute tolerances (abstol = 1e-10, vntol = 1e-5) and Gear integration left the 450 rejected of 1,845 time points unchanged or, for Gear, added 857, so the rejections come from the truncation error of the latches' regeneration, not from Newton iterations.
+
+Wide bridge of the calibration logic
+------------------------------------
+With the logic in the loop, the first convert run at ff_hot ended with a segmentation fault in its first transient solution, while the one at tt ran through. Started again and again on the ff_hot deck under KLU, the first 5.5 ns crashed or aborted on a corrupted heap in 8 of 17 runs, and in none of 13 with the address space unrandomised, which points to a memory fault whose effect depends on where things lie. The fault seen once under the sparse solver (Calibration logic in d_cosim) was likely the same. A core dump placed the fault in the digital code models with 219, the output bridge's width, in the loop count. Without the output bridge, or with only two of its lines on it, eight and four starts ran clean, while the bridge with positive levels still failed in three of four, so the fault lies in the one dac_bridge of 219 lines. With the outputs split into eight bridges of at most 31 lines, 16 starts in a row ran clean. The bench splits the inputs the same way, into two bridges.
+

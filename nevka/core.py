@@ -34,7 +34,7 @@ def lead(run):
 def circuit(run, first, trims=None):
     """The core, its input a staircase with real edges and, where asked, a slope through one sampling edge.
 
-    trims names the node of each trim line; by default each is a static logic line of its own.
+    trims names the node of each trim line, position 1 bit 0 first; by default each is a static logic line of its own.
     """
     lines = bench.supplies(run) + bench.clock(run, run.period / 2)
     lines += bench.input_source(first, lead(run), SLOPE_TAIL)
@@ -56,19 +56,13 @@ def saved_nodes(positions=comparators.POSITIONS):
         [f"v(xcore.phe{index})" for index in range(8)]
 
 
-def evaluate_phase(position):
-    return f"v(xcore.phe{place(position)[0]})"
-
-
-def held_differences(run, session, clocks, edge, positions, phase=evaluate_phase, instance=comparator):
-    """Differential input held by each comparator just before its tail turns on at one sampling edge.
-
-    phase and instance name a position's evaluate phase vector and comparator instance; by default the core's.
-    """
+def held_differences(run, session, clocks, edge, positions):
+    """Differential input held by each comparator just before its tail turns on at one sampling edge."""
     points = session.vector("time")
     held = []
     for position in positions:
-        evaluate = measure.crossing(points, session.vector(phase(position)), run.vdd / 2, clocks.edge_time(edge), rising=True) - 10e-12
-        node = instance(position)
+        phase = session.vector(f"v(xcore.phe{place(position)[0]})")
+        evaluate = measure.crossing(points, phase, run.vdd / 2, clocks.edge_time(edge), rising=True) - 10e-12
+        node = comparator(position)
         held.append(session.value_at(f"v({node}.inp)", evaluate) - session.value_at(f"v({node}.inn)", evaluate))
     return np.array(held)

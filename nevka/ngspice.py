@@ -44,7 +44,8 @@ class Session:
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._callbacks = (_SEND_CHAR(self._on_text), _SEND_STAT(lambda *_: 0), _EXIT(self._on_exit))
         self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
-        for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"):
+        # XSPICE devices would otherwise lower trtol to 1 for the whole circuit, below the benches' checked setting
+        for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7"):
             self.command(line)
 
     def _on_text(self, text, _id, _user):

@@ -61,7 +61,7 @@ The logic (`rtl/`) synchronises TM and CAL_START on the free-running clock with 
 
 The flow bench (`benches/flow.py`, `flow/`) takes the RTL through OpenROAD-flow-scripts on sky130hd with the slang front end, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate and a clock of 5 ns. Comparator decisions arrive 2.5 ns after the clock pin's edge, the tester's inputs 1.0 ns, and outputs leave 1.0 ns before the next edge, each trim line loaded with 50 fF. In the CI run of fd3742b the routed block held 1,949 cells (355 flip-flops) in 21,825 um2 of a 229 um square. Its power from the flow's report was 6.23 mW at the slow corner and 9.05 mW at the fast one with the flow's default activity and the clock gate open, which is the logic shifting or calibrating. In conversion the gate is closed and the logic draws its leakage, 13.9 uW at the slow corner, beside the core's 7.29 mW at tt (convert bench, schematic, same run). RST_N has no synchroniser, so it must be released in step with CLK.
 
-The convert, trim and model benches calibrate with the controller's bisection written in Python, one decision a step, because a transient holds no noise. The core has reached CAL_DONE with the RTL in the loop through d_cosim outside the benches (Design failures, Calibration logic in d_cosim), but no bench calibrates that way yet, which stands in `signoff/pending`.
+The convert bench calibrates nevka_core through the RTL itself at every corner. Icarus runs the logic inside ngspice through d_cosim, and a wrapper (`benches/nevka_logic_cosim.sv`) splits its ports to at most 31 bits, because the simulator's Icarus shim carries 32 bits a port. The comparators' outputs reach the logic through adc_bridge, and its trim, CAL_DONE and SCAN_OUT lines leave as currents into their 2 kohm flip-flop resistances, in bridges of at most 31 lines. RST_N is released in step with CLK, TM rises after the first solution and CAL_START three clocks later, and the staircase then runs on the codes that the logic left. The trim and model benches calibrate with the controller's bisection written in Python, one decision a step, because a transient holds no noise and their rows concern the levels that a calibration leaves.
 
 ## Layout
 
@@ -100,12 +100,12 @@ The run stays within 60 minutes on eight cores and 20 GB, but over the 200 core-
 
 ## Use
 
-The project needs `signoff` (the sign-off command installed on the machine, which runs KLayout, Magic and Netgen for the drawn slice), ngspice 45 with its shared library, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and pytest, KLayout's Python module (`$PYTHON_EXE`), GNU time, and the sky130A PDK under `$PDK_ROOT`. The datasheet's plots need matplotlib, which CI does not use. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
+The project needs `signoff` (the sign-off command installed on the machine, which runs KLayout, Magic and Netgen for the drawn slice), ngspice 45 with its shared library and its Icarus shim for d_cosim (`ivlng.so`), Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and pytest, KLayout's Python module (`$PYTHON_EXE`), GNU time, and the sky130A PDK under `$PDK_ROOT`. The datasheet's plots need matplotlib, which CI does not use. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | writes the generated parent cells into `build/cells`, the slice's GDS into `build/gds` and its extraction into `build/pex`, then runs the convert bench at the typical corner, printing its figures |
-| `make test` | unit tests of the measurement code and the model, the list of open items, then `signoff run` on `signoff/nevka.toml` and on `signoff/slice.toml`, each with one job a core, at most seven and no more than fit the free memory, printing each run's wall and CPU time |
+| `make test` | builds what `make` builds and the slice's LEF abstract, runs the unit tests of the measurement code, the model and the integration views, lists the open items, then runs `signoff run` on `signoff/nevka.toml` with one job a core, at most seven and no more than fit the free memory, and on `signoff/slice.toml` beside it with one more, printing each run's wall and CPU time |
 
 `make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing, and `make flow` runs the logic's flow alone into `build/flow`. `PYTHONPATH=. python3 tools/plots.py SPEC` writes the datasheet's plots from the run folders of a sign-off run (`build/signoff/nevka/spec` by default). `make layout` draws the slice alone, `make extract` extracts it through `signoff extract` and merges the parallel copies of each transistor, and `make crossings` runs the slice, noise and convert benches at the five crossings of `crossings/nevka.toml`, outside CI.
 
@@ -121,7 +121,8 @@ The project needs `signoff` (the sign-off command installed on the machine, whic
 | `benches/` | the slice, trim, noise, timestep, convert and model benches, each a command that builds its decks and runs ngspice through its shared library, the logic's Icarus testbench and its runner, and the flow bench |
 | `nevka/` | the ngspice session and its halted transients, the benches' drive, and measurement code: level searches, trim step and range, offset sigma, DNL, codes, power, noise integration |
 | `layout/` | the slice's generator (`nevka_slice.py`, klayout.db alone) and the script that plots it |
+| `views/` | the integration views: the macro's behavioural Verilog around the calibration RTL (`nevka.v`), and the drawn slice's LEF abstract, written from its GDS by `make views` (`tools/write_lef.py`) |
 | `signoff/` | the sign-off configurations of the core and of the drawn slice, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossings, which includes the core's |
-| `tests/` | unit tests, and planted faults in `tests/faults/` (the tap bank on the true bits, moved in schematic and layout; the input quad's gate order, in the layout; the CAL_START stages reset low, in the logic) |
+| `tests/` | unit tests, and planted faults in `tests/faults/` (the tap bank on the true bits, moved in schematic and layout; the input quad's gate order, in the layout; the CAL_START stages reset low, in the logic; trim bit 5's capacitor at the size of bit 4's, in the schematic, which the model's agreement with the transistors catches), and the integration views' Icarus testbench in `tests/cases/` |
 | `doc/` | datasheet with its plots, design review, design failures, crossings, and the plot of the slice layout |
