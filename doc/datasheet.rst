@@ -128,94 +128,6 @@ Timing
    * - Comparator decision at 2 mV overdrive, bottom tap, code 127, extracted drawn slice
      - at most 1.43 ns (slice bench, ss_cold, CI run of fd3742b)
 
-Integration views
------------------
-
-Behavioural view
-~~~~~~~~~~~~~~~~
-
-``views/nevka.v`` holds module ``nevka`` with the ports above, VDD and VSS being present only when USE_POWER_PINS is defined. Its logic is the calibration logic itself (``nevka_logic`` from ``rtl/``), so the view is compiled with the RTL and the PDK's functional model of the clock gate, for example ``iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1`` with ``primitives.v`` and ``sky130_fd_sc_hd.v`` of sky130_fd_sc_hd.
-
-The converter is modelled as 31 ideal comparators on an ideal ladder. Comparator k decides 1 when VIN is above its transition level, which is its tap, VREFN + k (VREFP - VREFN) / 32, plus its offset plus (code - 64) times its trim step. In test mode both of its inputs are on the tap, so it decides 1 when the offset plus the trim is below zero, and the logic's calibration converges in the view as on silicon (73 clocks, each level ending within one step below its tap). The decisions taken at rising edge n reach the logic and the encoder 1.5 ns later, the encoder takes the same majority of three as the silicon, and the code is on D[4:0] after edge n+1. The output register has no reset, as on silicon, so D[4:0] becomes known at the second rising edge of CLK after RST_N is asserted.
-
-VIN, VREFP and VREFN are wires for connectivity only. Their levels are real variables of the instance in volts, which a testbench sets by hierarchical reference (``dut.vin = 1.2``). The offsets and steps are also variables (``offset[k]`` and ``step[k]``, in volts), which a testbench may overwrite after time 0.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 50
-
-   * - Variable or parameter
-     - Default
-     - Meaning
-   * - vin, vrefp, vrefn
-     - 1.2, 1.6, 0.8 V
-     - levels of VIN, VREFP and VREFN
-   * - OFFSET_SEED, OFFSET_SIGMA
-     - 1, 6.5 mV
-     - seed and sigma of the offsets, drawn once with $dist_normal
-   * - STEP_BOTTOM, STEP_TOP
-     - 1.1 mV, 2.0 mV
-     - trim step of comparators 1 and 31, linear between them
-   * - DECISION_DELAY
-     - 1.5 ns
-     - delay from a rising edge of CLK to the comparators' decisions
-
-With USE_POWER_PINS defined, D[4:0], SCAN_OUT and CAL_DONE are unknown whenever VDD is not 1 or VSS is not 0. The RTL places the kit clock gate without supply pins, so the view forces its VPWR, VGND, VPB and VNB to VDD and VSS. The view keeps the logic's state through a supply drop, while the silicon does not, so a reset must follow the return of the supplies.
-
-The view has no analog accuracy, noise, aperture delay or shift between test mode and conversion, no metastability, no power and no timing beyond the order of events at the clock edges. Figures of those kinds are given under Results.
-
-The view is checked by ``tests/test_views.py``, which runs ``tests/cases/views_tb.sv`` in Icarus with and without USE_POWER_PINS. Every output must be known from the second rising edge of CLK with RST_N low onward, and a scan read after reset must return code 64 in every comparator. CAL_DONE must be high within 76 clocks of the first edge with CAL_START high. After the calibration a ramp from VREFN - 1 LSB to VREFP in quarter-LSB samples must give each code from 0 to 31 in order, the code of each sample after the next rising edge. With VDD low every output must be unknown.
-
-LEF abstract
-~~~~~~~~~~~~
-
-``views/nevka_slice.lef`` is the abstract of the drawn four-comparator slice, written by ``make views`` (``tools/write_lef.py``) from the slice's GDS. The committed copy must equal the one built, which the sign-off's rebuilt check compares. The slice is MACRO nevka_slice, CLASS BLOCK, 461.95 um by 104.5 um, with ORIGIN 0.2 0 because the drawn cell starts at x = -0.2 um. The whole macro has no layout yet, so it has no abstract.
-
-Each pin is the piece of metal under its label in the top cell. Obstructions close li1, met1 and met2 over the whole cell, because the comparators' hold, amplifier and latch nodes run there, and cover the rest of met3 and met4 shape by shape.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 35 15 25 25
-
-   * - Pins
-     - Layer
-     - Direction
-     - Use
-   * - VDD, VSS
-     - met4
-     - inout
-     - power, ground
-   * - VIN
-     - met4
-     - input
-     - analog
-   * - VHI
-     - met4
-     - inout
-     - analog
-   * - VLO
-     - met3
-     - inout
-     - analog
-   * - PHS, PHSB, PHE, PHS4, PHSB4, PHE4
-     - met4
-     - input
-     - clock
-   * - TM
-     - met4
-     - input
-     - signal
-   * - TRIM0 to TRIM27
-     - met3
-     - input
-     - signal
-   * - T0 to T3
-     - met3
-     - output
-     - signal
-
-The abstract holds no antenna figures and no timing, and the slice has no Liberty view.
-
 Results
 -------
 
@@ -382,3 +294,91 @@ Plots
 A plot of power by block is not given, because the convert bench measures only the total from the supply and reference currents.
 
 The plots are written by ``PYTHONPATH=. python3 tools/plots.py`` from the run folders of a sign-off run of the core, and the layout plot by ``layout/plot.py`` from the slice's GDS.
+
+Integration views
+-----------------
+
+Behavioural view
+~~~~~~~~~~~~~~~~
+
+``views/nevka.v`` holds module ``nevka`` with the ports above, VDD and VSS being present only when USE_POWER_PINS is defined. Its logic is the calibration logic itself (``nevka_logic`` from ``rtl/``), so the view is compiled with the RTL and the PDK's functional model of the clock gate, for example ``iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1`` with ``primitives.v`` and ``sky130_fd_sc_hd.v`` of sky130_fd_sc_hd.
+
+The converter is modelled as 31 ideal comparators on an ideal ladder. Comparator k decides 1 when VIN is above its transition level, which is its tap, VREFN + k (VREFP - VREFN) / 32, plus its offset plus (code - 64) times its trim step. In test mode both of its inputs are on the tap, so it decides 1 when the offset plus the trim is below zero, and the logic's calibration converges in the view as on silicon (73 clocks, each level ending within one step below its tap). The decisions taken at rising edge n reach the logic and the encoder 1.5 ns later, the encoder takes the same majority of three as the silicon, and the code is on D[4:0] after edge n+1. The output register has no reset, as on silicon, so D[4:0] becomes known at the second rising edge of CLK after RST_N is asserted.
+
+VIN, VREFP and VREFN are wires for connectivity only. Their levels are real variables of the instance in volts, which a testbench sets by hierarchical reference (``dut.vin = 1.2``). The offsets and steps are also variables (``offset[k]`` and ``step[k]``, in volts), which a testbench may overwrite after time 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Variable or parameter
+     - Default
+     - Meaning
+   * - vin, vrefp, vrefn
+     - 1.2, 1.6, 0.8 V
+     - levels of VIN, VREFP and VREFN
+   * - OFFSET_SEED, OFFSET_SIGMA
+     - 1, 6.5 mV
+     - seed and sigma of the offsets, drawn once with $dist_normal
+   * - STEP_BOTTOM, STEP_TOP
+     - 1.1 mV, 2.0 mV
+     - trim step of comparators 1 and 31, linear between them
+   * - DECISION_DELAY
+     - 1.5 ns
+     - delay from a rising edge of CLK to the comparators' decisions
+
+With USE_POWER_PINS defined, D[4:0], SCAN_OUT and CAL_DONE are unknown whenever VDD is not 1 or VSS is not 0. The RTL places the kit clock gate without supply pins, so the view forces its VPWR, VGND, VPB and VNB to VDD and VSS. The view keeps the logic's state through a supply drop, while the silicon does not, so a reset must follow the return of the supplies.
+
+The view has no analog accuracy, noise, aperture delay or shift between test mode and conversion, no metastability, no power and no timing beyond the order of events at the clock edges. Figures of those kinds are given under Results.
+
+The view is checked by ``tests/test_views.py``, which runs ``tests/cases/views_tb.sv`` in Icarus with and without USE_POWER_PINS. Every output must be known from the second rising edge of CLK with RST_N low onward, and a scan read after reset must return code 64 in every comparator. CAL_DONE must be high within 76 clocks of the first edge with CAL_START high. After the calibration a ramp from VREFN - 1 LSB to VREFP in quarter-LSB samples must give each code from 0 to 31 in order, the code of each sample after the next rising edge. With VDD low every output must be unknown.
+
+LEF abstract
+~~~~~~~~~~~~
+
+``views/nevka_slice.lef`` is the abstract of the drawn four-comparator slice, written by ``make views`` (``tools/write_lef.py``) from the slice's GDS. The committed copy must equal the one built, which the sign-off's rebuilt check compares. The slice is MACRO nevka_slice, CLASS BLOCK, 461.95 um by 104.5 um, with ORIGIN 0.2 0 because the drawn cell starts at x = -0.2 um. The whole macro has no layout yet, so it has no abstract.
+
+Each pin is the piece of metal under its label in the top cell. Obstructions close li1, met1 and met2 over the whole cell, because the comparators' hold, amplifier and latch nodes run there, and cover the rest of met3 and met4 shape by shape.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 25 25
+
+   * - Pins
+     - Layer
+     - Direction
+     - Use
+   * - VDD, VSS
+     - met4
+     - inout
+     - power, ground
+   * - VIN
+     - met4
+     - input
+     - analog
+   * - VHI
+     - met4
+     - inout
+     - analog
+   * - VLO
+     - met3
+     - inout
+     - analog
+   * - PHS, PHSB, PHE, PHS4, PHSB4, PHE4
+     - met4
+     - input
+     - clock
+   * - TM
+     - met4
+     - input
+     - signal
+   * - TRIM0 to TRIM27
+     - met3
+     - input
+     - signal
+   * - T0 to T3
+     - met3
+     - output
+     - signal
+
+The abstract holds no antenna figures and no timing, and the slice has no Liberty view.

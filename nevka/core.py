@@ -56,13 +56,19 @@ def saved_nodes(positions=comparators.POSITIONS):
         [f"v(xcore.phe{index})" for index in range(8)]
 
 
-def held_differences(run, session, clocks, edge, positions):
-    """Differential input held by each comparator just before its tail turns on at one sampling edge."""
+def evaluate_phase(position):
+    return f"v(xcore.phe{place(position)[0]})"
+
+
+def held_differences(run, session, clocks, edge, positions, phase=evaluate_phase, instance=comparator):
+    """Differential input held by each comparator just before its tail turns on at one sampling edge.
+
+    phase and instance name a position's evaluate phase vector and comparator instance; by default the core's.
+    """
     points = session.vector("time")
     held = []
     for position in positions:
-        phase = session.vector(f"v(xcore.phe{place(position)[0]})")
-        evaluate = measure.crossing(points, phase, run.vdd / 2, clocks.edge_time(edge), rising=True) - 10e-12
-        node = comparator(position)
+        evaluate = measure.crossing(points, session.vector(phase(position)), run.vdd / 2, clocks.edge_time(edge), rising=True) - 10e-12
+        node = instance(position)
         held.append(session.value_at(f"v({node}.inp)", evaluate) - session.value_at(f"v({node}.inn)", evaluate))
     return np.array(held)
