@@ -1,3 +1,4 @@
+import os
 import resource
 import time
 
@@ -23,6 +24,7 @@ def convert():
     planned = 1 + comparators.MODE_CLOCKS + CALIBRATION_LIMIT + STEADY_CLOCKS + comparators.MODE_CLOCKS + 1 + len(staircase) + 2
     lead = core.lead(run)
     compiled = logic.compile_logic(run.folder)
+    os.chdir(compiled.parent)
     trims = [logic.trim_node(position, bit) for position in positions for bit in range(7)]
     path = bench.deck(run, "convert whole core with its calibration logic", ["nevka_core"],
                       core.circuit(run, run.tap(16), trims) + logic.circuit(run, compiled))

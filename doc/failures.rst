@@ -207,3 +207,7 @@ Wide bridge of the calibration logic
 ------------------------------------
 With the logic in the loop, the first convert run at ff_hot ended with a segmentation fault in its first transient solution, while the one at tt ran through. Started again and again on the ff_hot deck under KLU, the first 5.5 ns crashed or aborted on a corrupted heap in 8 of 17 runs, and in none of 13 with the address space unrandomised, which points to a memory fault whose effect depends on where things lie. The fault seen once under the sparse solver (Calibration logic in d_cosim) was likely the same. A core dump placed the fault in the digital code models with 219, the output bridge's width, in the loop count. Without the output bridge, or with only two of its lines on it, eight and four starts ran clean, while the bridge with positive levels still failed in three of four, so the fault lies in the one dac_bridge of 219 lines. With the outputs split into eight bridges of at most 31 lines, 16 starts in a row ran clean. The bench splits the inputs the same way, into two bridges.
 
+
+Model bench without its helper arguments
+----------------------------------------
+A clean-clone CI run of the calibration in the loop stopped every model run at its first held difference, because the core's bench helpers had been taken whole from the earlier trial of d_cosim, whose copy predated the phase and instance arguments that the model bench passes. The helpers were restored from the main line with only the trial's docstring change, and every call of them in the benches was checked against their arguments by reading, before the next run.

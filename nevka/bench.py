@@ -54,7 +54,7 @@ def conditions():
     try:
         return Conditions(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
                           float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFN"]),
-                          float(os.environ["SIGNOFF_FCLK"]), os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]))
+                          float(os.environ["SIGNOFF_FCLK"]), os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]).resolve())
     except KeyError as missing:
         raise SimulationError(f"not run under signoff: {missing} unset") from None
 

@@ -35,7 +35,9 @@ def trim_node(position, bit):
 def circuit(run, compiled):
     """Bench sources of the logic's controls, bridges both ways, and the trim lines through a flip-flop's resistance.
 
-    TM comes from the bench's own TM source, so the logic and the comparators see one signal.
+    TM comes from the bench's own TM source, so the logic and the comparators see one signal. ngspice lowercases
+    the deck, quoted paths too, so the compiled logic is named without its folder, and the folder must be the
+    working folder when the transient starts.
     """
     lines = [f"V{name} {name}_source 0 dc 0" for name in CONTROLS]
     analog = ["clk", "rst_n_source", "tm_source", "cal_start_source", "scan_en_source", "scan_in_source"]
@@ -46,7 +48,7 @@ def circuit(run, compiled):
     threshold = run.vdd / 2
     lines += [f".model logic_in adc_bridge in_low={threshold:g} in_high={threshold:g} rise_delay=1e-12 fall_delay=1e-12",
               f"Alogic [{' '.join(digital)}] [{' '.join('logic_' + name for name in outputs)}] logic_block",
-              f".model logic_block d_cosim simulation=\"ivlng\" sim_args=[\"{compiled}\"]",
+              f".model logic_block d_cosim simulation=\"ivlng\" sim_args=[\"{compiled.name}\"]",
               # a voltage-output bridge stalls KLU's first solution, so each output drives its line as a current into
               # the flip-flop's resistance to ground. The levels are negative, because the bridge draws a positive
               # current out of its node, so the bridge steps at once and the line's resistance and load shape the edge
