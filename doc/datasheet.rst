@@ -82,7 +82,7 @@ While CLK is low the comparators track VIN and their taps onto matched capacitor
 Test mode and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With TM high every comparator samples its own tap on both inputs. A rising CAL_START, seen by the logic while TM is high, starts a calibration of all 31 comparators at once, and the start clears CAL_DONE. The controller runs seven bisection steps from the most significant trim bit. At each step it sets the trial bit in every code, discards the two decisions that the change can disturb, counts the next eight, and keeps the bit where five or more of them are 1. CAL_DONE rises 73 clocks after the first edge at which CAL_START is high at the pin (logic bench, RTL in Icarus, CI run of fd3742b). Because a 1 keeps the bit, each calibrated level ends within one trim step below its tap, about half a step below on average.
+With TM high every comparator samples its own tap on both inputs. A rising CAL_START, seen by the logic while TM is high, starts a calibration of all 31 comparators at once, and the start clears CAL_DONE. The controller runs seven bisection steps from the most significant trim bit. At each step it sets the trial bit in every code, discards the two decisions that the change can disturb, counts the next eight, and keeps the bit where five or more of them are 1. CAL_DONE rises 73 clocks after the first edge at which CAL_START is high at the pin (logic bench, RTL in Icarus, CI run of fd3742b). The same RTL, run in Icarus inside the transistor simulation of the core, took the same 73 clocks at tt, ss_cold and ff_hot (convert bench, schematic, CI run of aa18808). Because a 1 keeps the bit, each calibrated level ends within one trim step below its tap, about half a step below on average.
 
 TM and CAL_START are synchronised on the free-running clock, and the CAL_START stages and their edge history reset to 1, so a CAL_START held high through RST_N starts nothing. TM falling, SCAN_EN rising or RST_N aborts a calibration with CAL_DONE low. Outside TM, scan and calibration a kit clock gate stops the logic's clock, so in conversion the logic draws leakage only.
 
@@ -131,7 +131,7 @@ Timing
 Results
 -------
 
-Every figure below is from the CI run of commit fd3742b on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. Figures marked open miss their limit and are listed with their reasons in the project's open items.
+Every figure below is from the CI run of commit aa18808 on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. Figures marked open miss their limit and are listed with their reasons in the project's open items.
 
 .. list-table::
    :header-rows: 1
@@ -217,15 +217,15 @@ Every figure below is from the CI run of commit fd3742b on a clean clone, which 
      - convert bench, schematic
    * - Shift of the held input between test mode and conversion, worst of 31 positions
      - 1 mV
-     - 22.5 mV (open)
-     - 16.6 mV (open)
-     - 29.4 mV (open)
+     - 20.6 mV (open)
+     - 14.7 mV (open)
+     - 27.2 mV (open)
      - convert bench, schematic
    * - Aperture spread over 31 positions
      - 60 ps
-     - 102.6 ps (open)
-     - 196.1 ps (open)
-     - 44.7 ps
+     - 102.4 ps (open)
+     - 195.2 ps (open)
+     - 45.2 ps
      - convert bench, schematic
    * - SNDR, -1 dBFS at 99.6 MHz, median of 20 draws
      - 29.5 dB
@@ -257,6 +257,12 @@ Every figure below is from the CI run of commit fd3742b on a clean clone, which 
      -
      -
      - logic bench, RTL in Icarus
+   * - CAL_START to CAL_DONE, the RTL calibrating the transistor core
+     - 3,000 clocks
+     - 73 clocks
+     - 73 clocks
+     - 73 clocks
+     - convert bench, RTL in Icarus inside the schematic simulation
    * - Routed logic: setup and hold slack, routing violations
      - 0 ns, 0 ns, none
      - 0.226 ns, 0.131 ns, 0
@@ -273,19 +279,19 @@ Plots
 
 .. figure:: transfer_dnl.png
 
-   Trimmed transition levels and DNL per code, trim bench, tt sample 1, schematic, CI run of fd3742b.
+   Trimmed transition levels and DNL per code, trim bench, tt sample 1, schematic, CI run of aa18808.
 
 .. figure:: trim_step.png
 
-   Mean trim step (code 0 to 127) and the step across the middle carry (63 to 64) per position, trim bench, sample 1 at each corner, schematic, CI run of fd3742b.
+   Mean trim step (code 0 to 127) and the step across the middle carry (63 to 64) per position, trim bench, sample 1 at each corner, schematic, CI run of aa18808.
 
 .. figure:: aperture_shift.png
 
-   Aperture delay after the clock pin's edge and shift of the held input between test mode and conversion, per position, convert bench, schematic, CI run of fd3742b.
+   Aperture delay after the clock pin's edge and shift of the held input between test mode and conversion, per position, convert bench, schematic, CI run of aa18808.
 
 .. figure:: spectrum.png
 
-   Spectrum of a -1 dBFS tone at 99.6 MHz (2039 periods in 4096 samples), the model's median draw with the parameters that the model bench measured on the schematic at tt, sample 1, CI run of fd3742b.
+   Spectrum of a -1 dBFS tone at 99.6 MHz (2039 periods in 4096 samples), the model's median draw with the parameters that the model bench measured on the schematic at tt, sample 1, CI run of aa18808.
 
 .. figure:: nevka_slice.png
 

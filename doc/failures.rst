@@ -211,3 +211,7 @@ With the logic in the loop, the first convert run at ff_hot ended with a segment
 Model bench without its helper arguments
 ----------------------------------------
 A clean-clone CI run of the calibration in the loop stopped every model run at its first held difference, because the core's bench helpers had been taken whole from the earlier trial of d_cosim, whose copy predated the phase and instance arguments that the model bench passes. The helpers were restored from the main line with only the trial's docstring change, and every call of them in the benches was checked against their arguments by reading, before the next run.
+
+Logic image lost to lowercasing
+-------------------------------
+The next clean-clone run, in a folder whose name held capitals, failed the convert bench at every corner: Icarus could not open the compiled logic, so CAL_DONE never rose within the 90 clocks that the bench allows. ngspice lowercases the deck, the quoted sim_args path of d_cosim included, and the runs at one corner had all used lowercase folders. The deck now names the image without its folder and the bench works from its run folder, whose path is made absolute first.

@@ -39,17 +39,18 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | input-referred noise, top tap (estimate) | at most 1 mV | 0.43 mV | 0.38 mV | 0.52 mV | noise |
 | missing codes, full-scale staircase | none | 0 | 0 | 0 | convert |
 | code reversals, rising staircase | none | 0 | 0 | 0 | convert |
-| power at 200 MS/s | at most 6 mW at tt | 7.29 mW (open) | not judged | not judged | convert |
-| test-mode to conversion shift, 31 positions (project row) | at most 1 mV | 22.5 mV (open) | 16.6 mV (open) | 29.4 mV (open) | convert |
-| aperture spread, 31 positions (project row) | at most 60 ps | 102.6 ps (open) | 196.1 ps (open) | 44.7 ps | convert |
+| power at 200 MS/s | at most 6 mW at tt | 7.29 mW (open) | 6.26 mW (not judged) | 8.97 mW (not judged) | convert |
+| test-mode to conversion shift, 31 positions (project row) | at most 1 mV | 20.6 mV (open) | 14.7 mV (open) | 27.2 mV (open) | convert |
+| aperture spread, 31 positions (project row) | at most 60 ps | 102.4 ps (open) | 195.2 ps (open) | 45.2 ps | convert |
 | decisions against a 5 ps run (project row) | within 0.2 mV | 0.005 mV | 0 mV | 0.10 mV | timestep |
 | failed checks of the calibration logic, Icarus | none | 0 | | | logic |
 | unknown outputs after reset, Icarus | none | 0 | | | logic |
 | clocks from CAL_START to CAL_DONE | at most 3,000 | 73 | | | logic |
+| clocks from CAL_START to CAL_DONE, RTL calibrating the transistor core | at most 3,000 | 73 | 73 | 73 | convert |
 | worst setup and hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.226 ns and 0.131 ns | | | flow |
 | routing violations of the logic | none | 0 | | | flow |
 
-Each figure is from the CI run of commit fd3742b on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0. The three slice rows are simulations of the drawn slice, extracted (capacitance only). The SNDR, SFDR and agreement rows come from the error-and-noise model, on parameters that the model bench measured on the schematic at the same corner and sample (the agreement compares the model with the schematic's trimmed levels). The logic rows are RTL simulations in Icarus and the flow rows come from the routed logic in OpenROAD, on which no analog corner bears. Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
+Each figure is from the CI run of commit aa18808 on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0. Every figure of the benches other than convert is the same as in the CI run of fd3742b, while the convert bench's shift moved by about 2 mV and its aperture spread by under 1 ps, with the codes that the logic's own calibration left (63 to 65). The three slice rows are simulations of the drawn slice, extracted (capacitance only). The SNDR, SFDR and agreement rows come from the error-and-noise model, on parameters that the model bench measured on the schematic at the same corner and sample (the agreement compares the model with the schematic's trimmed levels). The logic rows are RTL simulations in Icarus and the flow rows come from the routed logic in OpenROAD, on which no analog corner bears. Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
@@ -82,21 +83,21 @@ The decision times, the size and the total wiring are from `signoff run signoff/
 
 ## Cost
 
-Figures from the CI run of fd3742b on a clean clone (`make test`, seven jobs on eight cores). The whole `make test` took 48 minutes of wall time and 278 core-minutes of CPU, and the machine's memory in use peaked at 18.4 GB. The core's sign-off run took 276 core-minutes and the slice's 1.5.
+Figures from the CI run of aa18808 on a clean clone (`make test`, seven jobs on eight cores for the core's sign-off run and one more for the slice's beside it). The whole `make test` took 64 minutes of wall time and 296 core-minutes of CPU, and the machine's memory in use peaked at 18.6 GB. The core's sign-off run took 64 minutes: 51 for its benches and 13 for its planted faults, which start once every bench has ended. The slice's run took 1.8 minutes beside it.
 
 | bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
 |---|---|---|---|---|---|
-| trim | ladder and 31 comparators, each with its own input | 52 (26 for samples 4 and 5 at tt, 18 at 250 MS/s) | 14 | 10.7 to 12.3 s | 114 min |
-| convert | nevka_core | 110 | 3 | 14.1 to 15.5 s | 82 min |
-| model | the array, then nevka_core, then .noise at two taps | 43 of the array and 16 of the core at tt, 24 and 16 elsewhere | 6 | 10.6 to 11.4 s and 15.5 to 17.2 s | 60 min |
-| slice | the extracted slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 1.53 to 1.83 s | 6.7 min, and about as much for the fault |
-| flow | the logic through OpenROAD-flow-scripts | | 1 | | 4.1 min |
-| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 2.1 to 2.5 s and 0.61 to 0.88 s | 2.3 min |
-| noise | one comparator, .noise | 2 | 3 | | 0.2 min |
-| logic | the RTL in Icarus around a behavioural array | 1,615 | 1 | | 1.5 s |
-| decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | | most of the slice's 1.5 min |
+| trim | ladder and 31 comparators, each with its own input | 52 (26 for samples 4 and 5 at tt, 18 at 250 MS/s) | 14 | 9.7 to 10.9 s | 100 min |
+| convert | nevka_core with the calibration RTL in d_cosim: 4 to reset and raise TM, 73 of calibration, 101 of staircase | 178 | 3 | 11.1 to 12.4 s | 105 min |
+| model | the array, then nevka_core, then .noise at two taps | 43 of the array and 16 of the core at tt, 24 and 16 elsewhere | 6, and 2 for the planted fault | 8.7 to 9.3 s and 12.0 to 13.1 s | 48 min, and about 20 for the fault |
+| slice | the extracted slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 1.19 to 1.47 s | 5.5 min, and about as much for the fault |
+| flow | the logic through OpenROAD-flow-scripts | | 1 | | 3.2 min |
+| timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.73 to 1.81 s and 0.51 to 0.58 s | 1.8 min |
+| noise | one comparator, .noise | 2 | 3 | | 0.1 min |
+| logic | the RTL in Icarus around a behavioural array | 1,615 | 1 | | 1.3 s |
+| decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | | most of the slice's 1.8 min |
 
-The run stays within 60 minutes on eight cores and 20 GB, but over the 200 core-minutes that the whole sign-off run may take, so a two-core machine would need about 140 minutes, past CI's two hours. That stands in `signoff/pending`. Seven jobs instead of five raised the CPU of a clock by about 15% (the array's 9.0 to 10.7 s in the CI run of 4e117ca became 10.7 to 12.3 s), so a machine with fewer cores spends less CPU than these figures. Magic's extraction of the slice holds every unit capacitor as its own transistor, and on it the slice bench took 8.7 s a clock. Merging the parallel copies (`make extract`) brought that to 1.5 s with the same figures. A clock of the array is still bound by the model evaluation of about 2,550 transistors whose model cards are each their own, and looser transient settings reversed decisions (Design failures, Looser transient settings). Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert or model job.
+The calibration in the loop added 68 clocks of the core a corner to the convert bench, about 40 core-minutes over three corners, and the logic itself costs nothing measurable a clock (13.2 s against 13.5 s in a trial at tt). With the model, the logic and the flow, that is about 90 core-minutes, and 110 with the model's planted fault, over the 60 that these parts may add. The run is within 20 GB but over 60 minutes of wall time and over the 200 core-minutes that let a two-core machine finish within CI's two hours, which stands in `signoff/pending`. The benches run in the order of the specification's rows, so the convert bench's three runs of about 35 minutes start only after the 14 trim runs, about 13 minutes in, and the faults' runs start only when they end. A clock of the array is bound by the model evaluation of about 2,550 transistors whose model cards are each their own. Looser transient settings reversed decisions (Design failures, Looser transient settings) and device bypass moved them by 0.4 mV at ff_hot (Design failures, Device bypass in the transient settings), so fewer devices a comparator and the front end's change are the savings left. Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert or model job.
 
 ## Use
 
