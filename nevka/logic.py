@@ -1,31 +1,66 @@
-"""The calibration logic in a transient: the RTL in Icarus through d_cosim, bridged to the analog nodes."""
+"""The calibration logic in Icarus: compiled with the kit's models, and in a transient through d_cosim."""
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
 from nevka import bench
 from nevka.ngspice import SimulationError
 
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 CONTROLS = ["rst_n", "cal_start", "scan_en", "scan_in"]
 POSITIONS = range(1, 32)
 OUTPUT_EDGE = 100e-12  # a flip-flop's output into the trim lines
 BRIDGE_WIDTH = 31
+# the kit's functional models: its clock gate has no delay, so the gated clock rises in the time step of CLK and
+# both clock domains sample the same values
+DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
+SECONDS = 300
+
+
+def kit_models():
+    try:
+        folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    except KeyError:
+        raise SimulationError("PDK_ROOT unset") from None
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for model in models:
+        if not model.is_file():
+            raise SimulationError(f"missing kit model {model}")
+    return models
+
+
+def run_tool(command, log=None, seconds=SECONDS):
+    """A tool's standard output; a missing tool, a time-out or a non-zero exit raises."""
+    if shutil.which(str(command[0])) is None:
+        raise SimulationError(f"{command[0]} not found")
+    try:
+        result = subprocess.run([str(word) for word in command], capture_output=True, text=True, timeout=seconds)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{command[0]} ran over {seconds} s") from None
+    if log is not None:
+        Path(log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{Path(str(command[0])).name} exited with {result.returncode}:\n"
+                              f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def compile_rtl(target, top, sources, defines=(), log=None):
+    """The RTL of rtl/ with the kit's functional models and the given testbench or wrapper, compiled by Icarus."""
+    rtl = sorted((bench.ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise SimulationError("no RTL in rtl/")
+    run_tool(["iverilog", "-g2012", *DEFINES, *defines, "-o", target, "-s", top, *kit_models(), *rtl, *sources], log)
+    if not Path(target).is_file():
+        raise SimulationError(f"iverilog wrote no {target}")
+    return Path(target)
 
 
 def compile_logic(folder):
-    """The wrapper, the RTL and the kit's functional model of the clock gate, compiled for d_cosim."""
-    target = Path(folder) / "nevka_logic.vvp"
-    sources = [bench.ROOT / "benches/nevka_logic_cosim.sv", *sorted((bench.ROOT / "rtl").glob("*.sv"))]
-    if len(sources) < 2:
-        raise SimulationError("no RTL in rtl/")
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "nevka_logic_cosim", "-o", str(target),
-               *map(str, sources), str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0 or not target.exists():
-        raise SimulationError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:400]}")
-    return target
+    """The wrapper around the RTL, compiled for d_cosim."""
+    return compile_rtl(Path(folder) / "nevka_logic.vvp", "nevka_logic_cosim", [bench.ROOT / "benches/nevka_logic_cosim.sv"],
+                       log=Path(folder) / "iverilog.log")
 
 
 def trim_node(position, bit):

@@ -1,9 +1,9 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from nevka import logic
+from nevka.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests" / "cases" / "views_tb.sv"
@@ -11,44 +11,13 @@ VIEW = ROOT / "views" / "nevka.v"
 FINISHED = "views testbench finished"
 SECONDS = 60
 
-# the kit's functional models, compiled as the logic bench compiles them
-DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
-
-
-def kit_models():
-    if "PDK_ROOT" not in os.environ:
-        raise RuntimeError("PDK_ROOT unset, so the kit's clock gate model cannot be read")
-    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
-    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
-    for model in models:
-        if not model.is_file():
-            raise RuntimeError(f"missing kit model {model}")
-    return models
-
-
-def run_tool(command):
-    if shutil.which(command[0]) is None:
-        raise RuntimeError(f"{command[0]} not found")
-    try:
-        result = subprocess.run([str(word) for word in command], capture_output=True, text=True, timeout=SECONDS)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{command[0]} ran over {SECONDS} s") from None
-    if result.returncode != 0:
-        raise RuntimeError(f"{command[0]} exited with {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return result.stdout
-
 
 def simulate(folder, defines):
     """The testbench's output, or the reason it could not run."""
     try:
-        sources = sorted((ROOT / "rtl").glob("*.sv"))
-        if not sources:
-            raise RuntimeError("no RTL in rtl/")
-        compiled = folder / "views_tb.vvp"
-        run_tool(["iverilog", "-g2012", *DEFINES, *defines, "-o", compiled, "-s", "views_tb", *kit_models(), *sources,
-                  VIEW, TESTBENCH])
-        return run_tool(["vvp", "-n", compiled]), None
-    except RuntimeError as error:
+        compiled = logic.compile_rtl(folder / "views_tb.vvp", "views_tb", [VIEW, TESTBENCH], defines)
+        return logic.run_tool(["vvp", "-n", compiled], seconds=SECONDS), None
+    except SimulationError as error:
         return None, str(error)
 
 
