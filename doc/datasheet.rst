@@ -309,7 +309,7 @@ Behavioural view
 
 ``views/nevka.v`` holds module ``nevka`` with the ports above, VDD and VSS being present only when USE_POWER_PINS is defined. Its logic is the calibration logic itself (``nevka_logic`` from ``rtl/``), so the view is compiled with the RTL and the PDK's functional model of the clock gate, for example ``iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1`` with ``primitives.v`` and ``sky130_fd_sc_hd.v`` of sky130_fd_sc_hd.
 
-The converter is modelled as 31 ideal comparators on an ideal ladder. Comparator k decides 1 when VIN is above its transition level, which is its tap, VREFN + k (VREFP - VREFN) / 32, plus its offset plus (code - 64) times its trim step. In test mode both of its inputs are on the tap, so it decides 1 when the offset plus the trim is below zero, and the logic's calibration converges in the view as on silicon (73 clocks, each level ending within one step below its tap). The decisions taken at rising edge n reach the logic and the encoder 1.5 ns later, the encoder takes the same majority of three as the silicon, and the code is on D[4:0] after edge n+1. The output register has no reset, as on silicon, so D[4:0] becomes known at the second rising edge of CLK after RST_N is asserted.
+The converter is modelled as 31 ideal comparators on an ideal ladder. Comparator k decides 1 when VIN is above its transition level, which is its tap, VREFN + k (VREFP - VREFN) / 32, plus its offset plus (code - 64) times its trim step. In test mode both of its inputs are on the tap, so it decides 1 when the offset plus the trim is below zero, and the logic's calibration converges in the view as it does in the logic bench (73 clocks, each level ending within one step below its tap, in tests/test_views.py of the CI run of aa18808). The decisions taken at rising edge n reach the logic and the encoder 1.5 ns later, the encoder takes the same majority of three as the core, and the code is on D[4:0] after edge n+1. The output register has no reset, as in the core, so D[4:0] becomes known at the second rising edge of CLK after RST_N is asserted.
 
 VIN, VREFP and VREFN are wires for connectivity only. Their levels are real variables of the instance in volts, which a testbench sets by hierarchical reference (``dut.vin = 1.2``). The offsets and steps are also variables (``offset[k]`` and ``step[k]``, in volts), which a testbench may overwrite after time 0.
 
@@ -333,7 +333,7 @@ VIN, VREFP and VREFN are wires for connectivity only. Their levels are real vari
      - 1.5 ns
      - delay from a rising edge of CLK to the comparators' decisions
 
-With USE_POWER_PINS defined, D[4:0], SCAN_OUT and CAL_DONE are unknown whenever VDD is not 1 or VSS is not 0. The RTL places the kit clock gate without supply pins, so the view forces its VPWR, VGND, VPB and VNB to VDD and VSS. The view keeps the logic's state through a supply drop, while the silicon does not, so a reset must follow the return of the supplies.
+With USE_POWER_PINS defined, D[4:0], SCAN_OUT and CAL_DONE are unknown whenever VDD is not 1 or VSS is not 0. The RTL places the kit clock gate without supply pins, so the view forces its VPWR, VGND, VPB and VNB to VDD and VSS. The view keeps the logic's state through a supply drop, while the logic's flip-flops would lose it, so a reset must follow the return of the supplies.
 
 The view has no analog accuracy, noise, aperture delay or shift between test mode and conversion, no metastability, no power and no timing beyond the order of events at the clock edges. Figures of those kinds are given under Results.
 
@@ -342,7 +342,7 @@ The view is checked by ``tests/test_views.py``, which runs ``tests/cases/views_t
 LEF abstract
 ~~~~~~~~~~~~
 
-``views/nevka_slice.lef`` is the abstract of the drawn four-comparator slice, written by ``make views`` (``tools/write_lef.py``) from the slice's GDS. The committed copy must equal the one built, which the sign-off's rebuilt check compares. The slice is MACRO nevka_slice, CLASS BLOCK, 461.95 um by 104.5 um, with ORIGIN 0.2 0 because the drawn cell starts at x = -0.2 um. The whole macro has no layout yet, so it has no abstract.
+``views/nevka_slice.lef`` is the abstract of the drawn four-comparator slice, written by ``make views`` (``tools/write_lef.py``) from the slice's GDS. The committed copy must equal the one built, which the sign-off's rebuilt check compares. The slice is MACRO nevka_slice, CLASS BLOCK, 461.95 um by 104.5 um (its drawn layout, CI run of aa18808), with ORIGIN 0.2 0 because the drawn cell starts at x = -0.2 um. The whole macro has no layout yet, so it has no abstract.
 
 Each pin is the piece of metal under its label in the top cell. Obstructions close li1, met1 and met2 over the whole cell, because the comparators' hold, amplifier and latch nodes run there, and cover the rest of met3 and met4 shape by shape.
 

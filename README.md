@@ -97,7 +97,7 @@ Figures from the CI run of aa18808 on a clean clone (`make test`, seven jobs on 
 | logic | the RTL in Icarus around a behavioural array | 1,615 | 1 | | 1.3 s |
 | decide | the extracted slice, one plain deck | 10 bisection transients of two clocks and one of three | 3 | | most of the slice's 1.8 min |
 
-The calibration in the loop added 68 clocks of the core a corner to the convert bench, about 40 core-minutes over three corners, and the logic itself costs nothing measurable a clock (13.2 s against 13.5 s in a trial at tt). With the model, the logic and the flow, that is about 90 core-minutes, and 110 with the model's planted fault, over the 60 that these parts may add. The run is within 20 GB but over 60 minutes of wall time and over the 200 core-minutes that let a two-core machine finish within CI's two hours, which stands in `signoff/pending`. The benches run in the order of the specification's rows, so the convert bench's three runs of about 35 minutes start only after the 14 trim runs, about 13 minutes in, and the faults' runs start only when they end. A clock of the array is bound by the model evaluation of about 2,550 transistors whose model cards are each their own. Looser transient settings reversed decisions (Design failures, Looser transient settings) and device bypass moved them by 0.4 mV at ff_hot (Design failures, Device bypass in the transient settings), so fewer devices a comparator and the front end's change are the savings left. Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert or model job.
+The calibration in the loop added 68 clocks of the core a corner to the convert bench, about 40 core-minutes over three corners, and the logic itself costs nothing measurable a clock (13.2 s against 13.5 s with static trim lines, schematic, in a run at tt outside CI). With the model, the logic and the flow, that is about 90 core-minutes, and 110 with the model's planted fault, over the 60 that these parts may add. The run is within 20 GB but over 60 minutes of wall time and over the 200 core-minutes that let a two-core machine finish within CI's two hours, which stands in `signoff/pending`. The benches run in the order of the specification's rows, so the convert bench's three runs of about 35 minutes start only after the 14 trim runs, about 13 minutes in, and the faults' runs start only when they end. A clock of the array is bound by the model evaluation of about 2,550 transistors whose model cards are each their own. Looser transient settings reversed decisions (Design failures, Looser transient settings) and device bypass moved them by 0.4 mV at ff_hot (Design failures, Device bypass in the transient settings), so fewer devices a comparator and the front end's change are the savings left. Memory peaks at about 1.9 GB for a trim job and 2.6 GB for a convert or model job.
 
 ## Use
 
