@@ -31,16 +31,18 @@ def bisect(decide, low, high, steps):
     return level
 
 
-def search(decide, low, high, steps, tries=3):
+def search(decide, low, high, steps, tries=3, sparse=False):
     """Transition levels in predicted windows; a level found at a window's edge is searched again beyond it.
 
     The new window is three times as wide and reaches two widths past the edge, so a poor prediction
     costs clocks rather than the run. Comparators already found are fed their own level meanwhile.
+    With sparse, where each decision costs a clock of its own, decide gets NaN for comparators already
+    found and need not decide them, and a widened window takes two more steps so that its resolution holds.
     """
     low, high = _window(low, high, steps)
     found = np.full(low.size, np.nan)
     for _ in range(tries):
-        level, stuck = _bisect(decide, low, high, steps)
+        level, stuck = _bisect(decide, low, high, steps, np.isnan(found) if sparse else None)
         fresh = np.isnan(found) & ~stuck
         found[fresh] = level[fresh]
         missing = np.isnan(found)
@@ -51,6 +53,8 @@ def search(decide, low, high, steps, tries=3):
         above = missing & ~below
         low, high = (np.where(below, low - 2 * width, np.where(above, high - width, level - width / 2)),
                      np.where(below, low + width, np.where(above, high + 2 * width, level + width / 2)))
+        if sparse:
+            steps += 2
     raise MeasurementError(f"comparators {[int(index) + 1 for index in np.flatnonzero(np.isnan(found))]} have no transition "
                            f"within {tries} widened windows")
 
@@ -62,12 +66,12 @@ def _window(low, high, steps):
     return low, high
 
 
-def _bisect(decide, low, high, steps):
+def _bisect(decide, low, high, steps, asked=None):
     low, high = _window(low, high, steps)
     start_low, start_high = low.copy(), high.copy()
     for _ in range(steps):
         middle = (low + high) / 2
-        above = np.asarray(decide(middle), dtype=bool)
+        above = np.asarray(decide(middle if asked is None else np.where(asked, middle, np.nan)), dtype=bool)
         if above.shape != middle.shape:
             raise MeasurementError(f"decide gave {above.shape} answers for {middle.shape} levels")
         high = np.where(above, middle, high)

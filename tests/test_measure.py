@@ -42,6 +42,22 @@ def test_search_keeps_levels_found_first():
     assert np.allclose(found, truth, atol=1e-4)
 
 
+def test_sparse_search_asks_only_for_levels_not_found():
+    truth = np.array([0.5, 0.02, -0.2])
+    calls = []
+
+    def decide(level):
+        calls.append(level.copy())
+        return np.where(np.isnan(level), False, level > truth)
+
+    found = measure.search(decide, np.array([0.45, -0.05, -0.05]), np.array([0.55, 0.05, 0.05]), 12, sparse=True)
+    assert np.allclose(found, truth, atol=1e-4)
+    assert len(calls) == 12 + 14
+    assert all(np.isnan(call[:2]).all() and np.isfinite(call[2]) for call in calls[12:])
+    # the widened window of 0.3 at 14 steps keeps the first window's resolution of 0.1 at 12
+    assert abs(found[2] - truth[2]) < 0.1 / 2 ** 12
+
+
 def test_search_gives_up_after_its_tries():
     truth = np.array([5.0])
     with pytest.raises(MeasurementError, match=r"\[1\]"):

@@ -30,6 +30,8 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | offset sigma before trim | reported | 5.6 to 7.0 mV | 5.8 to 6.7 mV | 6.0 to 7.3 mV | trim |
 | residual offset sigma | at most 2 mV | 1.25 mV | 1.32 mV (printed) | 0.83 mV (printed) | trim |
 | DNL from trimmed levels | within 0.5 LSB | 0.06 LSB | 0.06 LSB | 0.06 LSB | trim |
+| residual offset sigma of the core in conversion after the logic's calibration, one shared input, two mismatch samples (project row) | at most 2 mV | 3.79 mV (open) | | | convert |
+| DNL from the same levels of the core (project row) | within 0.5 LSB | 0.39 LSB | | | convert |
 | residual offset sigma, trimmed once, far ends of supply and temperature (project row) | at most 2 mV | 1.40 mV | 1.97 mV | 1.77 mV | trim |
 | DNL, trimmed once, far ends of supply and temperature (project row) | within 0.5 LSB | 0.18 LSB | 0.23 LSB | 0.20 LSB | trim |
 | DNL from trimmed levels at 250 MS/s (stretch) | within 0.5 LSB | 0.07 LSB | not run | not run | trim |
