@@ -13,7 +13,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), int(20
 # same figures; five jobs of the four-clock deck showed no difference within the drift
 export GLIBC_TUNABLES = glibc.malloc.hugetlb=1
 
-.PHONY: all cells layout extract views convert test unit signoff pending bench crossings flow clean
+.PHONY: all cells layout extract views convert test unit signoff pending bench crossings levels flow clean
 
 all: cells layout extract convert
 
@@ -49,6 +49,10 @@ bench: cells extract
 CROSSINGS := ss_cold_1v9,ss_hot,ff_hot_1v7,ff_res_high,ss_res_low
 crossings: cells extract
 	signoff sim crossings/nevka.toml slice noise convert --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# the core's trimmed levels with mismatch at the slow and fast corners, outside CI; the staircase runs beside them
+levels: cells
+	signoff sim $(CONFIG) convert --corner ss_cold,ff_hot --samples 2 -j $(JOBS) --out build/levels
 
 test: cells layout extract views unit pending signoff
 

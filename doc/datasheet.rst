@@ -194,14 +194,14 @@ Every figure below is from the CI run of commit aa18808 on a clean clone, which 
    * - Residual offset sigma of the core after the logic's calibration, comparators on the one VIN pin
      - 2 mV
      - 3.79 mV (open)
-     -
-     -
+     - not run
+     - not run
      - convert bench, schematic, two mismatch samples
    * - DNL from the same levels of the core
      - 0.5 LSB
      - 0.39 LSB
-     -
-     -
+     - not run
+     - not run
      - convert bench, schematic, two mismatch samples
    * - DNL at 250 MS/s
      - 0.5 LSB (stretch)
