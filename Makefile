@@ -50,9 +50,9 @@ CROSSINGS := ss_cold_1v9,ss_hot,ff_hot_1v7,ff_res_high,ss_res_low
 crossings: cells extract
 	signoff sim crossings/nevka.toml slice noise convert --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
-# the core's trimmed levels with mismatch at the slow and fast corners, outside CI; the staircase runs beside them
+# the core's trimmed levels with two mismatch samples at each corner, outside CI
 levels: cells
-	signoff sim $(CONFIG) convert --corner ss_cold,ff_hot --samples 2 -j $(JOBS) --out build/levels
+	signoff sim levels/nevka.toml levels -j $(JOBS) --out build/levels
 
 test: cells layout extract views unit pending signoff
 

@@ -196,13 +196,13 @@ Every figure below is from the CI run of commit aa18808 on a clean clone, which 
      - 3.79 mV (open)
      - not run
      - not run
-     - convert bench, schematic, two mismatch samples
+     - convert bench by make levels outside CI, schematic, two mismatch samples
    * - DNL from the same levels of the core
      - 0.5 LSB
      - 0.39 LSB
      - not run
      - not run
-     - convert bench, schematic, two mismatch samples
+     - convert bench by make levels outside CI, schematic, two mismatch samples
    * - DNL at 250 MS/s
      - 0.5 LSB (stretch)
      - 0.07 LSB

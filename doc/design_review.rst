@@ -24,7 +24,7 @@ First review of the plan
      - Kickback of 31 input pairs through the 50 ohm VIN source shifts the transition levels by 5 to 20 mV in conversion but not in test mode, so calibration cannot see it.
      - serious
      - Every comparator samples onto matched capacitors before its tail turns on, in both modes.
-     - convert bench: shift of the held input difference between test mode and conversion at positions 1, 16 and 31 (project row tm_shift, at most 1 mV), and with two mismatch samples the core's residual sigma and DNL from its levels searched in conversion after the logic's calibration (project rows core_residual_sigma and core_dnl); trim bench: the same rows with each comparator on its own input.
+     - convert bench: shift of the held input difference between test mode and conversion at positions 1, 16 and 31 (project row tm_shift, at most 1 mV), and with two mismatch samples the core's residual sigma and DNL from its levels searched in conversion after the logic's calibration (project rows core_residual_sigma and core_dnl, make levels, outside CI); trim bench: the same rows with each comparator on its own input.
    * - DR-3
      - A hard-switch tail gives Veff near 1.1 V at the top tap, and a 2.5 mV step then needs about 150 fF per output, which breaks the power limit.
      - serious

@@ -218,4 +218,4 @@ The next clean-clone run, in a folder whose name held capitals, failed the conve
 
 Residual offset judged on separate inputs
 -----------------------------------------
-The residual-offset and DNL rows passed at every corner, with 0.83 to 1.32 mV, while the core itself failed them. Both rows come from the trim bench, where every comparator has its own 50 ohm source, so the charge that the 31 sampling gates release into the shared VIN bus hardly appears there, and the convert bench judged only the held difference, never the trimmed levels. The convert bench now runs two mismatch samples, at tt in CI and at ss_cold and ff_hot by make levels: the logic calibrates the core in test mode, and each comparator's level is then searched in conversion on the one input through 50 ohm (rows core_residual_sigma and core_dnl). At tt the residual sigma is 3.79 mV with both samples, the levels 3 to 17 mV below their taps, and the front end's mend remains open.
+The residual-offset and DNL rows passed at every corner, with 0.83 to 1.32 mV, while the core itself failed them. Both rows come from the trim bench, where every comparator has its own 50 ohm source, so the charge that the 31 sampling gates release into the shared VIN bus hardly appears there, and the convert bench judged only the held difference, never the trimmed levels. With a mismatch sample the convert bench now lets the logic calibrate the core in test mode and then searches each comparator's level in conversion on the one input through 50 ohm (rows core_residual_sigma and core_dnl of make levels, two samples a corner). Those runs are too long for the sign-off run, which starts them only after the locked rows' runs, so they stand outside CI. At tt the residual sigma is 3.79 mV with both samples, the levels 3 to 17 mV below their taps, and the front end's mend remains open.

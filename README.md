@@ -30,8 +30,8 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | offset sigma before trim | reported | 5.6 to 7.0 mV | 5.8 to 6.7 mV | 6.0 to 7.3 mV | trim |
 | residual offset sigma | at most 2 mV | 1.25 mV | 1.32 mV (printed) | 0.83 mV (printed) | trim |
 | DNL from trimmed levels | within 0.5 LSB | 0.06 LSB | 0.06 LSB | 0.06 LSB | trim |
-| residual offset sigma of the core in conversion after the logic's calibration, one shared input, two mismatch samples (project row) | at most 2 mV | 3.79 mV (open) | not run | not run | convert |
-| DNL from the same levels of the core (project row) | within 0.5 LSB | 0.39 LSB | not run | not run | convert |
+| residual offset sigma of the core in conversion after the logic's calibration, one shared input, two mismatch samples (project row, make levels, outside CI) | at most 2 mV | 3.79 mV (open) | not run | not run | levels |
+| DNL from the same levels of the core (project row, make levels, outside CI) | within 0.5 LSB | 0.39 LSB | not run | not run | levels |
 | residual offset sigma, trimmed once, far ends of supply and temperature (project row) | at most 2 mV | 1.40 mV | 1.97 mV | 1.77 mV | trim |
 | DNL, trimmed once, far ends of supply and temperature (project row) | within 0.5 LSB | 0.18 LSB | 0.23 LSB | 0.20 LSB | trim |
 | DNL from trimmed levels at 250 MS/s (stretch) | within 0.5 LSB | 0.07 LSB | not run | not run | trim |
@@ -110,7 +110,7 @@ The project needs `signoff` (the sign-off command installed on the machine, whic
 | `make` | writes the generated parent cells into `build/cells`, the slice's GDS into `build/gds` and its extraction into `build/pex`, then runs the convert bench at the typical corner, printing its figures |
 | `make test` | builds what `make` builds and the slice's LEF abstract, runs the unit tests of the measurement code, the model and the integration views, lists the open items, then runs `signoff run` on `signoff/nevka.toml` with one job a core, at most seven and no more than fit the free memory, and on `signoff/slice.toml` beside it with one more, printing each run's wall and CPU time |
 
-`make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing, and `make flow` runs the logic's flow alone into `build/flow`. `PYTHONPATH=. python3 tools/plots.py SPEC` writes the datasheet's plots from the run folders of a sign-off run (`build/signoff/nevka/spec` by default). `make layout` draws the slice alone, `make extract` extracts it through `signoff extract` and merges the parallel copies of each transistor, and `make crossings` runs the slice, noise and convert benches at the five crossings of `crossings/nevka.toml`, outside CI, and `make levels` runs the convert bench with its two mismatch samples at ss_cold and ff_hot, also outside CI.
+`make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing, and `make flow` runs the logic's flow alone into `build/flow`. `PYTHONPATH=. python3 tools/plots.py SPEC` writes the datasheet's plots from the run folders of a sign-off run (`build/signoff/nevka/spec` by default). `make layout` draws the slice alone, `make extract` extracts it through `signoff extract` and merges the parallel copies of each transistor, and `make crossings` runs the slice, noise and convert benches at the five crossings of `crossings/nevka.toml`, outside CI, and `make levels` runs the convert bench with two mismatch samples at each corner for the rows of `levels/nevka.toml`, also outside CI.
 
 ## Contents
 
@@ -127,5 +127,6 @@ The project needs `signoff` (the sign-off command installed on the machine, whic
 | `views/` | the integration views: the macro's behavioural Verilog around the calibration RTL (`nevka.v`), and the drawn slice's LEF abstract, written from its GDS by `make views` (`tools/write_lef.py`) |
 | `signoff/` | the sign-off configurations of the core and of the drawn slice, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossings, which includes the core's |
+| `levels/` | the configuration of the core's trimmed-level rows with mismatch, which includes the core's and runs outside CI |
 | `tests/` | unit tests, and planted faults in `tests/faults/` (the tap bank on the true bits, moved in schematic and layout; the input quad's gate order, in the layout; the CAL_START stages reset low, in the logic; trim bit 5's capacitor at the size of bit 4's, in the schematic, which the model's agreement with the transistors catches), and the integration views' Icarus testbench in `tests/cases/` |
 | `doc/` | datasheet with its plots, design review, design failures, crossings, and the plot of the slice layout |
