@@ -85,13 +85,14 @@ The decision times, the size and the total wiring are from `signoff run signoff/
 
 ## Cost
 
-Figures from the CI run of aa18808 on a clean clone (`make test`, seven jobs on eight cores for the core's sign-off run and one more for the slice's beside it). The whole `make test` took 64 minutes of wall time and 296 core-minutes of CPU, and the machine's memory in use peaked at 18.6 GB. The core's sign-off run took 64 minutes: 51 for its benches and 13 for its planted faults, which start once every bench has ended. The slice's run took 1.8 minutes beside it.
+Figures from the CI run of aa18808 on a clean clone (`make test`, seven jobs on eight cores for the core's sign-off run and one more for the slice's beside it). The whole `make test` took 64 minutes of wall time and 296 core-minutes of CPU, and the machine's memory in use peaked at 18.6 GB. The core's sign-off run took 64 minutes: 51 for its benches and 13 for its planted faults, which start once every bench has ended. The slice's run took 1.8 minutes beside it. The clean-clone run of 1f66635 on a slower machine, with the same benches and figures, took 77 minutes and 375 core-minutes, at 13.0 to 14.9 s a clock of the array and 13.8 to 15.5 s a clock of the core, and its memory in use also peaked at 18.6 GB.
 
 | bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
 |---|---|---|---|---|---|
 | trim | ladder and 31 comparators, each with its own input | 52 (26 for samples 4 and 5 at tt, 18 at 250 MS/s) | 14 | 9.7 to 10.9 s | 100 min |
 | convert | nevka_core with the calibration RTL in d_cosim: 4 to reset and raise TM, 73 of calibration, 101 of staircase | 178 | 3 | 11.1 to 12.4 s | 105 min |
 | model | the array, then nevka_core, then .noise at two taps | 43 of the array and 16 of the core at tt, 24 and 16 elsewhere | 6, and 2 for the planted fault | 8.7 to 9.3 s and 12.0 to 13.1 s | 48 min, and about 20 for the fault |
+| levels (make levels, outside CI) | nevka_core with the calibration RTL and a mismatch sample: 4 to reset and raise TM, 73 of calibration, 5 to settle and leave TM, 31 on the taps, then the search | 255 and 261 at tt | 2 a corner, run at tt alone | 14.8 and 15.0 s with three jobs, outside CI | 128 min at tt |
 | slice | the extracted slice on the phase lines, at each end of the range | 81 | 3, and 3 for the planted fault | 1.19 to 1.47 s | 5.5 min, and about as much for the fault |
 | flow | the logic through OpenROAD-flow-scripts | | 1 | | 3.2 min |
 | timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.73 to 1.81 s and 0.51 to 0.58 s | 1.8 min |
