@@ -218,4 +218,12 @@ The next clean-clone run, in a folder whose name held capitals, failed the conve
 
 Residual offset judged on separate inputs
 -----------------------------------------
-The residual-offset and DNL rows passed at every corner, with 0.83 to 1.32 mV, while the core itself failed them. Both rows come from the trim bench, where every comparator has its own 50 ohm source, so the charge that the 31 sampling gates release into the shared VIN bus hardly appears there, and the convert bench judged only the held difference, never the trimmed levels. With a mismatch sample the convert bench now lets the logic calibrate the core in test mode and then searches each comparator's level in conversion on the one input through 50 ohm (rows core_residual_sigma and core_dnl of make levels, two samples a corner). Those runs are too long for the sign-off run, which starts them only after the locked rows' runs, so they stand outside CI. At tt the residual sigma is 3.79 mV with both samples, the levels 3 to 17 mV below their taps, and the front end's mend remains open.
+The residual-offset and DNL rows passed at every corner, with 0.83 to 1.32 mV, while the core itself failed them. Both rows come from the trim bench, where every comparator has its own 50 ohm source, so the charge that the 31 sampling gates release into the shared VIN bus hardly appears there, and the convert bench judged only the held difference, never the trimmed levels. With a mismatch sample the convert bench now lets the logic calibrate the core in test mode and then searches each comparator's level in conversion on the one input through 50 ohm (rows core_residual_sigma and core_dnl of make levels, two samples a corner). Those runs are too long for the sign-off run, which starts them only after the locked rows' runs, so they stand outside CI. The residual sigma is 3.79 mV in both samples at tt, 2.10 and 2.23 mV at ss_cold and 3.83 and 3.94 mV at ff_hot, with the levels up to 17, 10.8 and 25.8 mV below their taps, and the front end's mend remains open.
+
+Bootstrapped sampler in the core, fourth attempt
+------------------------------------------------
+A sampler with a bootstrapped lvt NMOS (1/0.15 um) from VIN onto INP and an identical NMOS from the tap onto INN on the same boosted node, 34 fF hold capacitors and a 34 fF boost capacitor, was simulated inside nevka_core. Tracking ended when the boost capacitor's plate was pulled to ground after it had left VIN, so the boosted node fell with it and no capacitor charge passed through VIN. A PMOS with a switched well recharged the capacitor's top, and in test mode equal transmission gates took both inputs to the tap beside the input short, with no series mux. A probe deck of the core, which is not one of the project's benches, held every code at 64 without mismatch and reached each of 11 taps from half an LSB below, 31 clocks a run on the schematic. There the present cells spread their shift between the modes by 4.23 mV (standard deviation over the positions) at tt and 4.78 mV at ff_hot, with up to 19.05 and 27.83 mV, and the bootstrapped sampler by 0.66 and 0.99 mV, with up to 1.65 and 2.90 mV at position 1 against the 1 mV row. Its shift still fell steadily from position 31 to position 1, most likely through the small gate from VIN to the plate, which releases a level-dependent charge into the bus about 30 ps before the sample. That was not isolated. Its stacked local logic reached 2.06 V drain to source at tt and 2.10 V at ff_hot, above the 1.95 V rating. The two modes' common modes differed by up to 11.8 and 18.5 mV. On a deck of one sampler at ss_cold the boost gave 0.83 V of gate drive and the inputs ended tracking 23 mV short of the tap, so ss_cold was not run in the core. The sampler grew from 16 to 55 devices and a clock of the core from 13.4 to 21.8 s of CPU. Not adopted. A next cut needs a plate path that releases nothing into the bus before the sample, local logic without overshooting stacks, more boost at ss_cold, and far fewer devices.
+
+Compact bootstrapped sampler, fifth attempt
+-------------------------------------------
+The next cut kept the sampler to 24 devices. A 45 fF boost capacitor is recharged to VDD in the hold phase, its plate is joined to VIN in tracking by an lvt NMOS driven from the boosted gate, and the gate is discharged through a cascoded NMOS pair, while the VIN gate and the tap gate (lvt 1/0.15 um each) share the boosted node. Test mode takes both inputs to the tap through PMOS gates with a transmission-gate short, and a 34 fF capacitor on VIN in each comparator (1.07 pF on the bus) holds the bus while the 31 gates close. On the same probe deck the shift spread by 0.18 mV at tt and 0.28 mV at ff_hot, with up to 1.16 and 1.03 mV, and by 0.19 mV at tt with a 75 ohm source. At ss_cold it fell steadily from +0.12 mV at position 1 to -3.97 mV at position 31 (spread 1.51 mV), which a deck of one sampler on a bus-like source did not show (-0.2 to -0.5 mV at the top tap). In the core PHSB leads PHS by 17 ps at ss_cold, and weak gate drive at the top taps when cold is the first suspect. It was not isolated. The top of the boost capacitor overshoots VDD by 0.1 to 0.2 V as tracking starts, which put 1.98 V at tt and 2.07 V at ff_hot on three devices, and a floating node of the boost-enable cascode reached 2.04 and 2.16 V drain to source. The test-mode PMOS gates and the bootstrapped NMOS gates inject charge of opposite sign, so the two modes' common modes differed by 28 to 54 mV. A clock of the core cost 16 to 17 s of CPU against 13.4 s for the present cells. Not adopted.
