@@ -226,4 +226,4 @@ A sampler with a bootstrapped lvt NMOS (1/0.15 um) from VIN onto INP and an iden
 
 Compact bootstrapped sampler, fifth attempt
 -------------------------------------------
-The next cut kept the sampler to 24 devices. A 45 fF boost capacitor is recharged to VDD in the hold phase, its plate is joined to VIN in tracking by an lvt NMOS driven from the boosted gate, and the gate is discharged through a cascoded NMOS pair, while the VIN gate and the tap gate (lvt 1/0.15 um each) share the boosted node. Test mode takes both inputs to the tap through PMOS gates with a transmission-gate short, and a 34 fF capacitor on VIN in each comparator (1.07 pF on the bus) holds the bus while the 31 gates close. On the same probe deck the shift spread by 0.18 mV at tt and 0.28 mV at ff_hot, with up to 1.16 and 1.03 mV, and by 0.19 mV at tt with a 75 ohm source. At ss_cold it fell steadily from +0.12 mV at position 1 to -3.97 mV at position 31 (spread 1.51 mV), which a deck of one sampler on a bus-like source did not show (-0.2 to -0.5 mV at the top tap). In the core PHSB leads PHS by 17 ps at ss_cold, and weak gate drive at the top taps when cold is the first suspect. It was not isolated. The top of the boost capacitor overshoots VDD by 0.1 to 0.2 V as tracking starts, which put 1.98 V at tt and 2.07 V at ff_hot on three devices, and a floating node of the boost-enable cascode reached 2.04 and 2.16 V drain to source. The test-mode PMOS gates and the bootstrapped NMOS gates inject charge of opposite sign, so the two modes' common modes differed by 28 to 54 mV. A clock of the core cost 16 to 17 s of CPU against 13.4 s for the present cells. Not adopted.
+The next cut kept the sampler to 24 devices. A 45 fF boost capacitor is recharged to VDD in the hold phase, its plate is joined to VIN in tracking by an lvt NMOS driven from the boosted gate, and the gate is discharged through a cascoded NMOS pair, while the VIN gate and the tap gate (lvt 1/0.15 um each) share the boosted node. Test mode takes both inputs to the tap through PMOS gates with a transmission-gate short, and a 34 fF capacitor on VIN in each comparator (1.07 pF on the bus) holds the bus while the 31 gates close. On the same probe deck the shift spread by 0.18 mV at tt and 0.28 mV at ff_hot, with up to 1.16 and 1.03 mV, and by 0.19 mV at tt with a 75 ohm source. At ss_cold it fell steadily from +0.12 mV at position 1 to -3.97 mV at position 31 (spread 1.51 mV), which a deck of one sampler on a bus-like source did not show (-0.2 to -0.5 mV at the top tap). In the core PHSB leads PHS by 17 ps at ss_cold, and weak gate drive at the top taps when cold is the first suspect. It was not isolated. The top of the boost capacitor overshoots VDD by 0.1 to 0.2 V as tracking starts, which put 1.98 V at tt and 2.07 V at ff_hot on three devices. The boost-enable cascode reached 2.04 and 2.16 V drain to source in test mode, where its source floats, and two devices reached 1.96 V at ss_cold. The test-mode PMOS gates and the bootstrapped NMOS gates inject charge of opposite sign, so the two modes' common modes differed by 28 to 54 mV. A clock of the core cost 15.9 to 17.3 s of CPU against 13.4 s for the present cells. Not adopted.
