@@ -220,6 +220,10 @@ Residual offset judged on separate inputs
 -----------------------------------------
 The residual-offset and DNL rows passed at every corner, with 0.83 to 1.32 mV, while the core itself failed them. Both rows come from the trim bench, where every comparator has its own 50 ohm source, so the charge that the 31 sampling gates release into the shared VIN bus hardly appears there, and the convert bench judged only the held difference, never the trimmed levels. With a mismatch sample the convert bench now lets the logic calibrate the core in test mode and then searches each comparator's level in conversion on the one input through 50 ohm (rows core_residual_sigma and core_dnl of make levels, two samples a corner). Those runs are too long for the sign-off run, which starts them only after the locked rows' runs, so they stand outside CI. The residual sigma is 3.79 mV in both samples at tt, 2.10 and 2.23 mV at ss_cold and 3.83 and 3.94 mV at ff_hot, with the levels up to 17, 10.8 and 25.8 mV below their taps, and the front end's mend remains open.
 
+Resistor between the mux and the sampling gates
+-----------------------------------------------
+A 2 kohm res_high_po resistor between each mux and its sampling gates, with about 100 fF to ground at the gates, was to hold the other comparators' release away from each hold capacitor. On a probe deck of the core at tt (every code 64, no mismatch, 11 taps, each reached straight from the one before) the shift between the modes spread by 19.1 mV over the positions, against 4.87 mV for the present cells on the same inputs, with +47 mV at position 1 and -5.8 to -21 mV elsewhere. The cause was not isolated. Not adopted.
+
 Bootstrapped sampler in the core, fourth attempt
 ------------------------------------------------
 A sampler with a bootstrapped lvt NMOS (1/0.15 um) from VIN onto INP and an identical NMOS from the tap onto INN on the same boosted node, 34 fF hold capacitors and a 34 fF boost capacitor, was simulated inside nevka_core. Tracking ended when the boost capacitor's plate was pulled to ground after it had left VIN, so the boosted node fell with it and no capacitor charge passed through VIN. A PMOS with a switched well recharged the capacitor's top, and in test mode equal transmission gates took both inputs to the tap beside the input short, with no series mux. A probe deck of the core, which is not one of the project's benches, held every code at 64 without mismatch and reached each of 11 taps from half an LSB below, 31 clocks a run on the schematic. There the present cells spread their shift between the modes by 4.23 mV (standard deviation over the positions) at tt and 4.78 mV at ff_hot, with up to 19.05 and 27.83 mV, and the bootstrapped sampler by 0.66 and 0.99 mV, with up to 1.65 and 2.90 mV at position 1 against the 1 mV row. Its shift still fell steadily from position 31 to position 1, most likely through the small gate from VIN to the plate, which releases a level-dependent charge into the bus about 30 ps before the sample. That was not isolated. Its stacked local logic reached 2.06 V drain to source at tt and 2.10 V at ff_hot, above the 1.95 V rating. The two modes' common modes differed by up to 11.8 and 18.5 mV. On a deck of one sampler at ss_cold the boost gave 0.83 V of gate drive and the inputs ended tracking 23 mV short of the tap, so ss_cold was not run in the core. The sampler grew from 16 to 55 devices and a clock of the core from 13.4 to 21.8 s of CPU. Not adopted. A next cut needs a plate path that releases nothing into the bus before the sample, local logic without overshooting stacks, more boost at ss_cold, and far fewer devices.
