@@ -13,7 +13,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), int(20
 # same figures; five jobs of the four-clock deck showed no difference within the drift
 export GLIBC_TUNABLES = glibc.malloc.hugetlb=1
 
-.PHONY: all cells layout extract views convert test unit signoff pending bench crossings levels flow clean
+.PHONY: all cells layout extract views convert test unit signoff pending bench crossings levels settle flow clean
 
 all: cells layout extract convert
 
@@ -53,6 +53,11 @@ crossings: cells extract
 # the core's trimmed levels with two mismatch samples at each corner, outside CI
 levels: cells
 	signoff sim levels/nevka.toml levels -j $(JOBS) --out build/levels
+
+# the ladder's settling from 0 V, one short transient a corner, outside CI; the ladder has no VDD pin, so each
+# corner runs on its own rather than as one run over corners that differ in supply
+settle: cells
+	for corner in tt ss_cold ff_hot; do signoff sim settle/nevka.toml settle --corner $$corner --out build/settle/$$corner || exit 1; done
 
 test: cells layout extract views unit pending signoff
 

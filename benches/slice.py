@@ -10,7 +10,9 @@ STEEPEST = 3e-3  # largest trim step a code, for the windows of the end codes
 # the seven other slices: charge into each phase pin of the drawn slice on its rising edge, over VDD, at tt with
 # the phases in their conversion order; most of it is the phase lines' coupling to each other
 OTHER_SLICE_F = {"phs": 215e-15, "phsb": 221e-15, "phe": 169e-15}
-MOST_CLOCKS = 80
+# the bank's carries at the top tap: from code c - 1 to c, where a bit turns on and every bit below it turns off
+CARRIES = (2, 4, 8, 16, 32, 48, 64, 80, 96, 112)
+MOST_CLOCKS = 240
 
 
 def circuit(run, place, low, high):
@@ -98,6 +100,19 @@ class Slice:
             times.append(end - start)
         return max(times)
 
+    def carry_steps(self, position, lowest, highest, middle, below):
+        """Level at each carry's upper code less that at its lower code, each level in a window from the mean step."""
+        mean_step = (highest - lowest) / 127
+        steps = {}
+        for code in CARRIES:
+            if code == 64:
+                steps[code] = middle - below
+                continue
+            predicted = lowest + (code - 1) * mean_step
+            under = self.level(position, code - 1, predicted - 0.006, predicted + 0.006, 9)
+            steps[code] = self.level(position, code, under - 0.0015, under + 0.0045, 8) - under
+        return steps
+
     def trim_ends(self, position, middle):
         lowest = self.level(position, 0, middle - 0.001 - 64 * STEEPEST, middle + 0.001, 9)
         highest = self.level(position, 127, middle - 0.001, middle + 0.001 + 63 * STEEPEST, 9)
@@ -137,6 +152,10 @@ def slice_bench():
             mean_step = (highest - lowest) / 127
             below = unit.level(position, 63, fine - mean_step - 0.003, fine - mean_step + 0.003, 8)
             figures["step_mv"] = 1e3 * measure.trim_step([lowest], [below], [fine], [highest])[0]
+            steps = unit.carry_steps(position, lowest, highest, fine, below)
+            print("top tap steps across the carries: " + ", ".join(f"{code - 1} to {code} {step * 1e3:.2f} mV" for code, step in steps.items()),
+                  flush=True)
+            figures["carry_step_mv"] = 1e3 * max(steps.values())
         clocks += unit.clocks.edge + 1
         print(f"{end}: {unit.clocks.edge + 1} clocks", flush=True)
 

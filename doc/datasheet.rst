@@ -82,7 +82,7 @@ While CLK is low the comparators track VIN and their taps onto matched capacitor
 Test mode and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With TM high every comparator samples its own tap on both inputs. A rising CAL_START, seen by the logic while TM is high, starts a calibration of all 31 comparators at once, and the start clears CAL_DONE. The controller runs seven bisection steps from the most significant trim bit. At each step it sets the trial bit in every code, discards the two decisions that the change can disturb, counts the next eight, and keeps the bit where five or more of them are 1. CAL_DONE rises 73 clocks after the first edge at which CAL_START is high at the pin (logic bench, RTL in Icarus, CI run of fd3742b). The same RTL, run in Icarus inside the transistor simulation of the core, took the same 73 clocks at tt, ss_cold and ff_hot (convert bench, schematic, CI run of aa18808). Because a 1 keeps the bit, each calibrated level ends within one trim step below its tap, about half a step below on average.
+With TM high every comparator samples its own tap on both inputs. A rising CAL_START, seen by the logic while TM is high, starts a calibration of all 31 comparators at once, and the start clears CAL_DONE. The controller runs seven bisection steps from the most significant trim bit. At each step it sets the trial bit in every code, discards the two decisions that the change can disturb, counts the next eight, and keeps the bit where five or more of them are 1. CAL_DONE rises 73 clocks after the first edge at which CAL_START is high at the pin (logic bench, RTL in Icarus, CI run of fd3742b). The same RTL, run in Icarus inside the transistor simulation of the core, took the same 73 clocks at tt, ss_cold and ff_hot (convert bench, schematic, CI run of aa18808). Because a 1 keeps the bit, each calibrated level ends within one trim step below its tap in test mode, about half a step below on average. In conversion each level moves from there by its comparator's shift between test mode and conversion (see Results), so the converter's trimmed levels are not within one step of their taps.
 
 TM and CAL_START are synchronised on the free-running clock, and the CAL_START stages and their edge history reset to 1, so a CAL_START held high through RST_N starts nothing. TM falling, SCAN_EN rising or RST_N aborts a calibration with CAL_DONE low. Outside TM, scan and calibration a kit clock gate stops the logic's clock, so in conversion the logic draws leakage only.
 
@@ -93,6 +93,8 @@ While SCAN_EN is high the 217 trim bits shift by one place at each rising edge o
 
 Sequences
 ~~~~~~~~~
+
+Power-up: the ladder and its tap decoupling take about 0.6 us to settle from 0 V once VREFP and VREFN are applied (every tap within a quarter LSB of its final level 573 ns after the references at tt, 638 ns at ss_cold and 507 ns at ff_hot, worst at tap 16; ``make settle``, one transient of the eight ladder cells alone with each reference through 10 ohm, schematic, outside CI). Codes taken before then are off by many LSB, and a calibration started before then trims against moving taps, so wait at least 1 us (200 clocks) after VDD, VREFP and VREFN are up before calibrating or converting. The settling after a supply dip with the references held was not simulated.
 
 Calibration:
 
@@ -126,12 +128,12 @@ Timing
    * - CAL_START to CAL_DONE
      - 73 clocks (logic bench, RTL in Icarus)
    * - Comparator decision at 2 mV overdrive, bottom tap, code 127, extracted drawn slice
-     - at most 1.43 ns (slice bench, ss_cold, CI run of fd3742b)
+     - at most 1.47 ns (slice bench, ss_cold, extracted, a run of this layout outside CI)
 
 Results
 -------
 
-Every figure below is from the CI run of commit aa18808 on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. The core's residual sigma and its DNL come from schematic runs of ``make levels`` outside CI, at tt with an earlier state of the bench whose search windows were narrower and centred 1.5 mV lower. Figures marked open miss their limit and are listed with their reasons in the project's open items.
+Every figure below is from the CI run of commit aa18808 on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. The four rows of the drawn slice come from one slice bench run a corner of the present layout outside CI, whose latch has the equalising pair that the layout of aa18808 lacked. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). The largest step between adjacent codes is taken over the bank's carries, from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112. The core's residual sigma and its DNL come from schematic runs of ``make levels`` outside CI, at tt with an earlier state of the bench whose search windows were narrower and centred 1.5 mV lower. Figures marked open miss their limit and are listed with their reasons in the project's open items.
 
 .. list-table::
    :header-rows: 1
@@ -145,22 +147,28 @@ Every figure below is from the CI run of commit aa18808 on a clean clone, which 
      - Run and source
    * - Decision time, 2 mV, bottom tap, code 127
      - 2.0 ns
-     - 0.94 ns
-     - 1.43 ns
-     - 0.67 ns
-     - slice bench, extracted
-   * - Trim step at the top tap, drawn slice
+     - 0.96 ns
+     - 1.47 ns
+     - 0.69 ns
+     - slice bench, extracted, one run a corner of this layout outside CI
+   * - Trim step at the top tap, drawn slice: larger of the mean step and the step from 63 to 64
      - 2.5 mV
-     - 1.11 mV
-     - 1.98 mV
+     - 1.12 mV
+     - 0.96 mV
      - 1.30 mV
-     - slice bench, extracted
-   * - Trim range at the bottom tap, drawn slice
+     - slice bench, extracted, same runs
+   * - Largest trim step between adjacent codes at the top tap, drawn slice, over the bank's carries
+     - 2.5 mV
+     - 1.18 mV
+     - 1.51 mV
+     - 1.39 mV
+     - slice bench, extracted, same runs
+   * - Trim range at the bottom tap, drawn slice; its code-64 level sits 24.9, 23.2 and 26.6 mV above the tap (open item), which the range spends from its lower side
      - 30 mV
-     - 37.5 mV
+     - 36.7 mV
      - 31.0 mV
-     - 45.4 mV
-     - slice bench, extracted
+     - 45.0 mV
+     - slice bench, extracted, same runs
    * - Largest trim step, 31 taps
      - 2.5 mV
      - 1.94 mV
@@ -179,13 +187,13 @@ Every figure below is from the CI run of commit aa18808 on a clean clone, which 
      - 5.8 to 6.7 mV
      - 6.0 to 7.3 mV
      - trim bench, schematic
-   * - Residual offset sigma after trim
+   * - Residual offset sigma after trim, each comparator on its own 50 ohm source
      - 2 mV
      - 1.25 mV
      - 1.32 mV
      - 0.83 mV
      - trim bench, schematic
-   * - DNL from the trimmed levels
+   * - DNL from the trimmed levels, each comparator on its own 50 ohm source
      - 0.5 LSB
      - 0.06 LSB
      - 0.06 LSB
@@ -221,7 +229,7 @@ Every figure below is from the CI run of commit aa18808 on a clean clone, which 
      - 0 and 0
      - 0 and 0
      - convert bench, schematic
-   * - Power at 200 MS/s, ladder and clock driver included
+   * - Power at 200 MS/s, ladder and clock driver included, schematic phase loads; the drawn slices' phase-pin loads add about 2.3 mW at tt by estimate (open item)
      - 6 mW at tt
      - 7.29 mW (open)
      - 6.26 mW

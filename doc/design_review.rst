@@ -251,7 +251,7 @@ The tap-side trim bank takes its bits from the VIN-side bank's drive nodes, whic
      - A unit of W 0.42 um and L 0.2 um switches about 0.47 fF rather than the plan's 0.3 fF, because the overlaps stay in both states. With 88 fF of load and Veff 0.6 V the step at the top tap is about 3.2 mV. This predates the chained drive.
      - serious
      - Settle the unit with the step measured at every tap and corner, together with the carry.
-     - trim bench (trim_step, listed in signoff/pending with its attempts); slice bench (step at the top tap).
+     - trim bench (trim_step); slice bench (step at the top tap, and the largest step across the bank's carries there, project row slice_carry_step).
    * - DR-33
      - The tap-side inverters sit at the far end of the VIN-side drive nets. At bit 6 the 64 units draw about 1 mA on a precharge edge, so a 70 ohm strap adds about 34 mV to the 30 to 40 mV kick at the driver. Bit 0 is held by one minimum inverter, and about 9 fF of coupling from OUTP or OUTN along its route would lift it to the NMOS threshold at ff_hot.
      - minor

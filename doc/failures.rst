@@ -231,3 +231,7 @@ A sampler with a bootstrapped lvt NMOS (1/0.15 um) from VIN onto INP and an iden
 Compact bootstrapped sampler, fifth attempt
 -------------------------------------------
 The next cut kept the sampler to 24 devices. A 45 fF boost capacitor is recharged to VDD in the hold phase, its plate is joined to VIN in tracking by an lvt NMOS driven from the boosted gate, and the gate is discharged through a cascoded NMOS pair, while the VIN gate and the tap gate (lvt 1/0.15 um each) share the boosted node. Test mode takes both inputs to the tap through PMOS gates with a transmission-gate short, and a 34 fF capacitor on VIN in each comparator (1.07 pF on the bus) holds the bus while the 31 gates close. On the same probe deck the shift spread by 0.18 mV at tt and 0.28 mV at ff_hot, with up to 1.16 and 1.03 mV, and by 0.19 mV at tt with a 75 ohm source. At ss_cold it fell steadily from +0.12 mV at position 1 to -3.97 mV at position 31 (spread 1.51 mV), which a deck of one sampler on a bus-like source did not show (-0.2 to -0.5 mV at the top tap). In the core PHSB leads PHS by 17 ps at ss_cold, and weak gate drive at the top taps when cold is the first suspect. It was not isolated. The top of the boost capacitor overshoots VDD by 0.1 to 0.2 V as tracking starts, which put 1.98 V at tt and 2.07 V at ff_hot on three devices. The boost-enable cascode reached 2.04 and 2.16 V drain to source in test mode, where its source floats, and two devices reached 1.96 V at ss_cold. The test-mode PMOS gates and the bootstrapped NMOS gates inject charge of opposite sign, so the two modes' common modes differed by 28 to 54 mV. A clock of the core cost 15.9 to 17.3 s of CPU against 13.4 s for the present cells. Not adopted.
+
+Decision memory in the drawn latch
+----------------------------------
+The slice bench took its step at the top tap as the larger of the mean step and the step from code 63 to 64. A search of the drawn slice there gave 3.52 mV from code 15 to 16 at tt, against 1.32 mV on the schematic slice, and the bench's new row over the bank's carries (c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112) gave steps of 2.50 and 0.50 mV by turns, 2.50 mV at most. The bank was not the cause. At a fixed input anywhere in a band about 3 mV wide the comparator at the top tap decided 0 and 1 by turns, clock after clock, while its held input difference changed by 5 uV between clocks, and the schematic slice decided the same way at every input of a scan 0.2 mV apart. A search then ends anywhere in that band, according to the decisions before it. The latch's input devices feed the cross-coupled pair from two nodes, supp and supn, which float while the amplifier outputs are high, and each kept the last decision's imbalance: 0.679 and 0.689 V after a 0, 0.703 and 0.664 V after a 1 (extracted slice, tt). In the drawn latch the two run as parallel metal 2 lines with 0.78 fF between them and about 0.25 fF from setn to each. Removing the capacitance among the latch's own nets from the extraction ended the alternation. Removing the 16 fF between neighbouring VIN-side drive lines, or the drive lines' capacitance to the supplies, to the trim inputs or to every other net, each on its own, moved neither level at codes 15 and 16 by more than the search's resolution. A series pair of minimum lvt n devices from supn to supp, gated by the two amplifier outputs, now joins the two nodes while the outputs are high and opens as they fall. It lies under the latch's input quad, whose gates are its gates. A first pair of standard devices ended the alternation at tt and ff_hot but not at ss_cold, where the nodes float near 0.85 V and the pair stayed off (0.857 and 0.826 V after a 1, 0.829 and 0.841 V after a 0), so the steps there still ran from 0.50 to 2.50 mV. With the lvt pair the steps across the carries at the top tap are 1.04 to 1.18 mV at tt, 0.92 to 1.51 mV at ss_cold and 1.18 to 1.39 mV at ff_hot (slice bench, extracted, one run a corner of this layout, outside CI).

@@ -187,8 +187,8 @@ class DecisionGroup:
     """The latch, its output inverters and the set-reset latch of one comparator as one CMOS group, wired on local
     interconnect and metal 1 between an n band above a ground rail and a p band in one tapped well. From the left,
     the p band holds the latch's lvt input quad, its cross-coupled quad (ABBA) and the set-reset latch; the n band
-    holds the reset devices with the cross-coupled n pair, then the set-reset latch. Only outp, outn, VSS, T and
-    VDD leave the group."""
+    holds the equalising pair under the input quad, the reset devices with the cross-coupled n pair, then the
+    set-reset latch. Only outp, outn, VSS, T and VDD leave the group."""
 
     offset = 8275
     length = 13860
@@ -210,6 +210,9 @@ class DecisionGroup:
     INPUT_ISLAND = (-7995, -4665)
     INPUT_CONTACTS = {-7850: "supp", -7090: "VDD", -6330: "supn", -5570: "VDD", -4810: "supp"}
     INPUT_GATES = {-7470: "outp", -6710: "outn", -5950: "outn", -5190: "outp"}
+    # equalising pair: an lvt n island under the last two input gates, from supn to supp
+    EQUALISER_ISLAND = (-6455, -4685)
+    EQUALISER_CONTACTS = {-6330: "supn", -4810: "supp"}
 
     # heights from the row base
     RAIL = (0, 300)
@@ -272,6 +275,7 @@ class DecisionGroup:
         box("diff", -145, self.N_DIFF, 705, n_narrow)
         box("diff", 975, self.N_DIFF, 3505, n_wide)
         box("diff", 3775, self.N_DIFF, 4625, n_narrow)
+        box("diff", self.EQUALISER_ISLAND[0], self.N_DIFF, self.EQUALISER_ISLAND[1], n_narrow)
         left, right = self.INPUT_ISLAND
         box("diff", left, self.P_DIFF, right, p_wide)
         for left, right in self.QUAD_ISLANDS:
@@ -283,6 +287,8 @@ class DecisionGroup:
 
         # implants and well
         box("nsdm", -3970, self.N_DIFF - 125, 4750, n_wide + 125)
+        box("nsdm", self.EQUALISER_ISLAND[0] - 125, self.N_DIFF - 125, self.EQUALISER_ISLAND[1] + 125, n_narrow + 125)
+        box("lvtn", self.EQUALISER_ISLAND[0] - 180, self.N_DIFF - 180, self.EQUALISER_ISLAND[1] + 180, n_narrow + 180)
         box("psdm", -8120, self.P_DIFF - 125, 4750, p_wide + 125)
         box("nsdm", 4750, self.P_DIFF - 125, self.WELL_TAP + 330, p_narrow + 125)
         box("nwell", -8175, self.P_DIFF - 180, self.WELL_TAP + 385, p_wide + 180)
@@ -333,6 +339,11 @@ class DecisionGroup:
                 via1(x, line)
             else:
                 stubs.append(("up", net, dx + x, y0 + self.P_DIFF + 100))
+
+        # equalising pair: its ends rise on metal 1 to the input quad's contacts of the same nets
+        for x in self.EQUALISER_CONTACTS:
+            low, high = contacts(x, self.N_DIFF, n_narrow)
+            box("met1", x - 130, low, x + 130, self.P_DIFF + 100)
 
         # latch nets: setn on the upper line to the set inverter, resn on the lower one and across on metal 2
         gate(self.SETN, self.N_DIFF - 130, p_narrow + 130)
