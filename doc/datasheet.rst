@@ -133,7 +133,7 @@ Timing
 Results
 -------
 
-Every figure below is from the CI run of commit aa18808 on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. The four rows of the drawn slice come from one slice bench run a corner of the present layout outside CI, whose latch has the equalising pair that the layout of aa18808 lacked. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). The largest step between adjacent codes is taken over the bank's carries, from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112. The core's residual sigma and its DNL come from schematic runs of ``make levels`` outside CI, at tt with an earlier state of the bench whose search windows were narrower and centred 1.5 mV lower. Figures marked open miss their limit and are listed with their reasons in the project's open items.
+Every figure below is from the CI run of commit aa18808 on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. The four rows of the drawn slice come from one slice bench run a corner of the present layout outside CI, whose latch has the equalising pair that the layout of aa18808 lacked. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). The largest step between adjacent codes is taken over the bank's carries, from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112. The core's residual sigma and its DNL come from schematic runs of ``make levels`` outside CI at each corner, on the cells of c3b2317, whose latch had no equalising pair. Figures marked open miss their limit and are listed with their reasons in the project's open items.
 
 .. list-table::
    :header-rows: 1
@@ -201,13 +201,13 @@ Every figure below is from the CI run of commit aa18808 on a clean clone, which 
      - trim bench, schematic
    * - Residual offset sigma of the core after the logic's calibration, comparators on the one VIN pin
      - 2 mV
-     - 3.79 mV (open)
+     - 3.71 mV (open)
      - 2.23 mV (open)
      - 3.94 mV (open)
      - convert bench by make levels outside CI, schematic, two mismatch samples
    * - DNL from the same levels of the core
      - 0.5 LSB
-     - 0.39 LSB
+     - 0.41 LSB
      - 0.11 LSB
      - 0.41 LSB
      - convert bench by make levels outside CI, schematic, two mismatch samples

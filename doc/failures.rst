@@ -218,7 +218,7 @@ The next clean-clone run, in a folder whose name held capitals, failed the conve
 
 Residual offset judged on separate inputs
 -----------------------------------------
-The residual-offset and DNL rows passed at every corner, with 0.83 to 1.32 mV, while the core itself failed them. Both rows come from the trim bench, where every comparator has its own 50 ohm source, so the charge that the 31 sampling gates release into the shared VIN bus hardly appears there, and the convert bench judged only the held difference, never the trimmed levels. With a mismatch sample the convert bench now lets the logic calibrate the core in test mode and then searches each comparator's level in conversion on the one input through 50 ohm (rows core_residual_sigma and core_dnl of make levels, two samples a corner). Those runs are too long for the sign-off run, which starts them only after the locked rows' runs, so they stand outside CI. The residual sigma is 3.79 mV in both samples at tt, 2.10 and 2.23 mV at ss_cold and 3.83 and 3.94 mV at ff_hot, with the levels up to 17, 10.8 and 25.8 mV below their taps, and the front end's mend remains open.
+The residual-offset and DNL rows passed at every corner, with 0.83 to 1.32 mV, while the core itself failed them. Both rows come from the trim bench, where every comparator has its own 50 ohm source, so the charge that the 31 sampling gates release into the shared VIN bus hardly appears there, and the convert bench judged only the held difference, never the trimmed levels. With a mismatch sample the convert bench now lets the logic calibrate the core in test mode and then searches each comparator's level in conversion on the one input through 50 ohm (rows core_residual_sigma and core_dnl of make levels, two samples a corner). Those runs are too long for the sign-off run, which starts them only after the locked rows' runs, so they stand outside CI. The residual sigma is 3.18 and 3.71 mV at tt, 2.10 and 2.23 mV at ss_cold and 3.83 and 3.94 mV at ff_hot, with the levels up to 16.6, 10.8 and 25.8 mV below their taps, and the front end's mend remains open.
 
 Resistor between the mux and the sampling gates
 -----------------------------------------------

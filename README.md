@@ -31,8 +31,8 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | offset sigma before trim | reported | 5.6 to 7.0 mV | 5.8 to 6.7 mV | 6.0 to 7.3 mV | trim |
 | residual offset sigma, each comparator on its own 50 ohm source | at most 2 mV | 1.25 mV | 1.32 mV (printed) | 0.83 mV (printed) | trim |
 | DNL from trimmed levels, each comparator on its own 50 ohm source | within 0.5 LSB | 0.06 LSB | 0.06 LSB | 0.06 LSB | trim |
-| residual offset sigma of the core in conversion after the logic's calibration, one shared input, two mismatch samples (project row, make levels, outside CI) | at most 2 mV | 3.79 mV (open) | 2.23 mV (open) | 3.94 mV (open) | levels |
-| DNL from the same levels of the core (project row, make levels, outside CI) | within 0.5 LSB | 0.39 LSB | 0.11 LSB | 0.41 LSB | levels |
+| residual offset sigma of the core in conversion after the logic's calibration, one shared input, two mismatch samples (project row, make levels, outside CI) | at most 2 mV | 3.71 mV (open) | 2.23 mV (open) | 3.94 mV (open) | levels |
+| DNL from the same levels of the core (project row, make levels, outside CI) | within 0.5 LSB | 0.41 LSB | 0.11 LSB | 0.41 LSB | levels |
 | residual offset sigma, trimmed once, far ends of supply and temperature (project row) | at most 2 mV | 1.40 mV | 1.97 mV | 1.77 mV | trim |
 | DNL, trimmed once, far ends of supply and temperature (project row) | within 0.5 LSB | 0.18 LSB | 0.23 LSB | 0.20 LSB | trim |
 | DNL from trimmed levels at 250 MS/s (stretch) | within 0.5 LSB | 0.07 LSB | not run | not run | trim |
@@ -53,7 +53,7 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | worst setup and hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.226 ns and 0.131 ns | | | flow |
 | routing violations of the logic | none | 0 | | | flow |
 
-Each figure is from the CI run of commit aa18808 on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0, except the four slice rows, which come from one slice bench run a corner of the present layout outside CI, whose latch has the equalising pair that the layout of aa18808 lacked. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). On the drawn slice the code-64 level sits above the bottom tap (open item hold_coupling), and the trim spends that offset from the lower side before any random offset: at tt, level(0) is 11.8 mV below the tap, 7.8 mV at ss_cold and 18.5 mV at ff_hot. The trim step rows take the larger of the mean step, (level(127) - level(0)) / 127, and the step from 63 to 64; the carry row takes the largest step from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112, which covers every bit's carry. The residual offset and DNL rows of the trim bench give each comparator its own 50 ohm source; on nevka_core, whose comparators share the one VIN pin behind it, the residual sigma after the logic's own calibration fails at every corner (the core's rows of make levels below). Every figure of the benches other than convert is the same as in the CI run of fd3742b, while the convert bench's shift moved by about 2 mV and its aperture spread by under 1 ps, with the codes that the logic's own calibration left (63 to 65). The four slice rows are simulations of the drawn slice, extracted (capacitance only). The SNDR, SFDR and agreement rows come from the error-and-noise model, on parameters that the model bench measured on the schematic at the same corner and sample (the agreement compares the model with the schematic's trimmed levels). The logic rows are RTL simulations in Icarus and the flow rows come from the routed logic in OpenROAD, on which no analog corner bears. Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). The two rows of `make levels` come from schematic runs of it outside CI, at ss_cold and ff_hot with the committed bench and at tt with an uncommitted earlier state of the bench whose search windows were +/-4 mV wide and centred 1.5 mV lower. Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
+Each figure is from the CI run of commit aa18808 on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0, except the four slice rows, which come from one slice bench run a corner of the present layout outside CI, whose latch has the equalising pair that the layout of aa18808 lacked. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). On the drawn slice the code-64 level sits above the bottom tap (open item hold_coupling), and the trim spends that offset from the lower side before any random offset: at tt, level(0) is 11.8 mV below the tap, 7.8 mV at ss_cold and 18.5 mV at ff_hot. The trim step rows take the larger of the mean step, (level(127) - level(0)) / 127, and the step from 63 to 64; the carry row takes the largest step from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112, which covers every bit's carry. The residual offset and DNL rows of the trim bench give each comparator its own 50 ohm source; on nevka_core, whose comparators share the one VIN pin behind it, the residual sigma after the logic's own calibration fails at every corner (the core's rows of make levels below). Every figure of the benches other than convert is the same as in the CI run of fd3742b, while the convert bench's shift moved by about 2 mV and its aperture spread by under 1 ps, with the codes that the logic's own calibration left (63 to 65). The four slice rows are simulations of the drawn slice, extracted (capacitance only). The SNDR, SFDR and agreement rows come from the error-and-noise model, on parameters that the model bench measured on the schematic at the same corner and sample (the agreement compares the model with the schematic's trimmed levels). The logic rows are RTL simulations in Icarus and the flow rows come from the routed logic in OpenROAD, on which no analog corner bears. Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). The two rows of `make levels` come from schematic runs of it outside CI at each corner, on the cells of c3b2317, whose latch had no equalising pair. Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
@@ -93,7 +93,7 @@ Figures from the CI run of aa18808 on a clean clone (`make test`, seven jobs on 
 | trim | ladder and 31 comparators, each with its own input | 52 (26 for samples 4 and 5 at tt, 18 at 250 MS/s) | 14 | 9.7 to 10.9 s | 100 min |
 | convert | nevka_core with the calibration RTL in d_cosim: 4 to reset and raise TM, 73 of calibration, 101 of staircase | 178 | 3 | 11.1 to 12.4 s | 105 min |
 | model | the array, then nevka_core, then .noise at two taps | 43 of the array and 16 of the core at tt, 24 and 16 elsewhere | 6, and 2 for the planted fault | 8.7 to 9.3 s and 12.0 to 13.1 s | 48 min, and about 20 for the fault |
-| levels (make levels, outside CI) | nevka_core with the calibration RTL and a mismatch sample: 4 to reset and raise TM, 73 of calibration, 5 to settle and leave TM, 31 on the taps, then the search | 255 and 261 at tt, 251 at ss_cold, 249 at ff_hot | 2 a corner | 14.8 to 15.3 s with two or three jobs, outside CI | 128 min at tt, 127 at ss_cold, 125 at ff_hot |
+| levels (make levels, outside CI) | nevka_core with the calibration RTL and a mismatch sample: 4 to reset and raise TM, 73 of calibration, 5 to settle and leave TM, 31 on the taps, then the search | 251 and 237 at tt, 251 at ss_cold, 249 at ff_hot | 2 a corner | 14.8 to 15.3 s with two or three jobs at ss_cold and ff_hot, 19.2 to 19.8 s at tt beside up to seven other jobs, outside CI | 159 min at tt, 127 at ss_cold, 125 at ff_hot |
 | slice | the extracted slice on the phase lines, at each end of the range | 234 in runs of this layout outside CI (81 in the CI run, before the search across the carries) | 3, and 3 for the planted fault | 2.10 to 2.18 s in runs of this layout, beside six other jobs | about 25 min, and about as much for the fault |
 | flow | the logic through OpenROAD-flow-scripts | | 1 | | 3.2 min |
 | timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.73 to 1.81 s and 0.51 to 0.58 s | 1.8 min |
