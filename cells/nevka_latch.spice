@@ -16,10 +16,6 @@ XMLNN resn setn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XMRP setn INP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the input pfet wins early
 XMRN resn INN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the input pfet wins early
 
-* equalising pair: the input devices' sources float while the amplifier outputs are high, and without it they
-* keep the last decision's imbalance into the next clock
-XMEN supn INN eqmid VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt: the nodes float near 0.85 V at ss_cold, where a standard device stays off
-XMEP eqmid INP supp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series with XMEN, so each output carries one gate; l from the input gates' poly
 * output inverters
 XMSN SB setn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one nand input
 XMSP SB setn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one nand input

@@ -133,7 +133,7 @@ Timing
 Results
 -------
 
-Every figure below is from the CI run of commit aa18808 on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. The four rows of the drawn slice come from one slice bench run a corner of the present layout outside CI, whose latch has the equalising pair that the layout of aa18808 lacked. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). The largest step between adjacent codes is taken over the bank's carries, from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112. The core's residual sigma and its DNL come from schematic runs of ``make levels`` outside CI at each corner, on the cells of c3b2317, whose latch had no equalising pair. Figures marked open miss their limit and are listed with their reasons in the project's open items.
+Every figure below is from the CI run of commit aa18808 on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. The four rows of the drawn slice come from one slice bench run a corner of the present layout outside CI, whose latch lines are shielded as those of aa18808 were not. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). The largest step between adjacent codes is taken over the bank's carries, from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112; at ss_cold they run from 0.50 to 2.26 mV, because the drawn slice's top comparator still carries a decision into the next clock there, within about 0.6 mV (open item). The core's residual sigma and its DNL come from schematic runs of ``make levels`` outside CI at each corner, on the cells of c3b2317, the same schematic cells as now. Figures marked open miss their limit and are listed with their reasons in the project's open items.
 
 .. list-table::
    :header-rows: 1
@@ -149,25 +149,25 @@ Every figure below is from the CI run of commit aa18808 on a clean clone, which 
      - 2.0 ns
      - 0.96 ns
      - 1.47 ns
-     - 0.69 ns
+     - 0.68 ns
      - slice bench, extracted, one run a corner of this layout outside CI
    * - Trim step at the top tap, drawn slice: larger of the mean step and the step from 63 to 64
      - 2.5 mV
-     - 1.12 mV
-     - 0.96 mV
+     - 1.13 mV
+     - 1.08 mV
      - 1.30 mV
      - slice bench, extracted, same runs
    * - Largest trim step between adjacent codes at the top tap, drawn slice, over the bank's carries
      - 2.5 mV
-     - 1.18 mV
-     - 1.51 mV
-     - 1.39 mV
+     - 1.37 mV
+     - 2.26 mV
+     - 1.37 mV
      - slice bench, extracted, same runs
-   * - Trim range at the bottom tap, drawn slice; its code-64 level sits 24.9, 23.2 and 26.6 mV above the tap (open item), which the range spends from its lower side
+   * - Trim range at the bottom tap, drawn slice; its code-64 level sits 24.2, 22.7 and 25.4 mV above the tap (open item), which the range spends from its lower side
      - 30 mV
-     - 36.7 mV
-     - 31.0 mV
-     - 45.0 mV
+     - 37.1 mV
+     - 31.4 mV
+     - 45.4 mV
      - slice bench, extracted, same runs
    * - Largest trim step, 31 taps
      - 2.5 mV

@@ -234,4 +234,4 @@ The next cut kept the sampler to 24 devices. A 45 fF boost capacitor is recharge
 
 Decision memory in the drawn latch
 ----------------------------------
-The slice bench took its step at the top tap as the larger of the mean step and the step from code 63 to 64. A search of the drawn slice there gave 3.52 mV from code 15 to 16 at tt, against 1.32 mV on the schematic slice, and the bench's new row over the bank's carries (c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112) gave steps of 2.50 and 0.50 mV by turns, 2.50 mV at most. The bank was not the cause. At a fixed input anywhere in a band about 3 mV wide the comparator at the top tap decided 0 and 1 by turns, clock after clock, while its held input difference changed by 5 uV between clocks, and the schematic slice decided the same way at every input of a scan 0.2 mV apart. A search then ends anywhere in that band, according to the decisions before it. The latch's input devices feed the cross-coupled pair from two nodes, supp and supn, which float while the amplifier outputs are high, and each kept the last decision's imbalance: 0.679 and 0.689 V after a 0, 0.703 and 0.664 V after a 1 (extracted slice, tt). In the drawn latch the two run as parallel metal 2 lines with 0.78 fF between them and about 0.25 fF from setn to each. Removing the capacitance among the latch's own nets from the extraction ended the alternation. Removing the 16 fF between neighbouring VIN-side drive lines, or the drive lines' capacitance to the supplies, to the trim inputs or to every other net, each on its own, moved neither level at codes 15 and 16 by more than the search's resolution. A series pair of minimum lvt n devices from supn to supp, gated by the two amplifier outputs, now joins the two nodes while the outputs are high and opens as they fall. It lies under the latch's input quad, whose gates are its gates. A first pair of standard devices ended the alternation at tt and ff_hot but not at ss_cold, where the nodes float near 0.85 V and the pair stayed off (0.857 and 0.826 V after a 1, 0.829 and 0.841 V after a 0), so the steps there still ran from 0.50 to 2.50 mV. With the lvt pair the steps across the carries at the top tap are 1.04 to 1.18 mV at tt, 0.92 to 1.51 mV at ss_cold and 1.18 to 1.39 mV at ff_hot (slice bench, extracted, one run a corner of this layout, outside CI).
+The slice bench took its step at the top tap as the larger of the mean step and the step from code 63 to 64. A search of the drawn slice there gave 3.52 mV from code 15 to 16 at tt, against 1.32 mV on the schematic slice, and the bench's new row over the bank's carries (c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112) gave steps of 2.50 and 0.50 mV by turns, 2.50 mV at most. The bank was not the cause. At a fixed input anywhere in a band about 3 mV wide the comparator at the top tap decided 0 and 1 by turns, clock after clock, while its held input difference changed by 5 uV between clocks, and the schematic slice decided the same way at every input of a scan 0.2 mV apart. A search then ends anywhere in that band, according to the decisions before it. The latch's input devices feed the cross-coupled pair from two nodes, supp and supn, which float while the amplifier outputs are high, and each kept the last decision's imbalance: 0.679 and 0.689 V after a 0, 0.703 and 0.664 V after a 1 (extracted slice, tt). In the drawn latch the two run as parallel metal 2 lines with 0.78 fF between them and about 0.25 fF from setn to each. Removing the capacitance among the latch's own nets from the extraction ended the alternation. Removing the 16 fF between neighbouring VIN-side drive lines, or the drive lines' capacitance to the supplies, to the trim inputs or to every other net, each on its own, moved neither level at codes 15 and 16 by more than the search's resolution. Removing only the 0.78 fF between supp and supn ended it at tt and left a band of about 0.4 mV at ss_cold. A series pair of minimum n devices from supn to supp, gated by the two amplifier outputs, was tried first: with standard devices it stayed off at ss_cold, where the nodes float near 0.85 V, and with lvt devices it ended the alternation at every corner (carry steps at most 1.18, 1.51 and 1.39 mV at tt, ss_cold and ff_hot), but it raised the trimmed-once residual sigma at ss_cold from 1.97 to 2.29 mV (trim bench, schematic, three samples), over the 2 mV row, so it was not adopted. The layout now runs the two lines at a 1.5 um pitch, against 0.45 um before, with a supply line midway, which cuts their coupling to 0.23 fF, the rest being where the supn risers cross the supp line. The schematic is unchanged. The steps across the carries at the top tap are now 1.00 to 1.37 mV at tt and 1.11 to 1.37 mV at ff_hot, but 0.50 to 2.26 mV at ss_cold, where a band of about 0.6 mV remains (slice bench, extracted, one run a corner of this layout, outside CI); it stays open as latch_memory.

@@ -187,8 +187,8 @@ class DecisionGroup:
     """The latch, its output inverters and the set-reset latch of one comparator as one CMOS group, wired on local
     interconnect and metal 1 between an n band above a ground rail and a p band in one tapped well. From the left,
     the p band holds the latch's lvt input quad, its cross-coupled quad (ABBA) and the set-reset latch; the n band
-    holds the equalising pair under the input quad, the reset devices with the cross-coupled n pair, then the
-    set-reset latch. Only outp, outn, VSS, T and VDD leave the group."""
+    holds the reset devices with the cross-coupled n pair, then the set-reset latch. Only outp, outn, VSS, T and
+    VDD leave the group."""
 
     offset = 8275
     length = 13860
@@ -210,9 +210,6 @@ class DecisionGroup:
     INPUT_ISLAND = (-7995, -4665)
     INPUT_CONTACTS = {-7850: "supp", -7090: "VDD", -6330: "supn", -5570: "VDD", -4810: "supp"}
     INPUT_GATES = {-7470: "outp", -6710: "outn", -5950: "outn", -5190: "outp"}
-    # equalising pair: an lvt n island under the last two input gates, from supn to supp
-    EQUALISER_ISLAND = (-6455, -4685)
-    EQUALISER_CONTACTS = {-6330: "supn", -4810: "supp"}
 
     # heights from the row base
     RAIL = (0, 300)
@@ -220,7 +217,10 @@ class DecisionGroup:
     LOW_PADS = 1900
     HIGH_PADS = 2500
     P_DIFF = 2950
-    SUPPLY_LINES = {"supp": 4300, "supn": 4750}
+    # the input devices' source lines at a 1.5 um pitch with a supply line midway: at a 0.45 um pitch their 0.78 fF of
+    # coupling carried each decision into the next clock, since both lines float through reset
+    SUPPLY_LINES = {"supp": 4300, "supn": 5800}
+    SHIELD_LINE = (5050, -7400, -1380)
 
     def draw(self, drawing, x0, y0, stubs):
         dx = x0 + self.offset
@@ -275,7 +275,6 @@ class DecisionGroup:
         box("diff", -145, self.N_DIFF, 705, n_narrow)
         box("diff", 975, self.N_DIFF, 3505, n_wide)
         box("diff", 3775, self.N_DIFF, 4625, n_narrow)
-        box("diff", self.EQUALISER_ISLAND[0], self.N_DIFF, self.EQUALISER_ISLAND[1], n_narrow)
         left, right = self.INPUT_ISLAND
         box("diff", left, self.P_DIFF, right, p_wide)
         for left, right in self.QUAD_ISLANDS:
@@ -287,8 +286,6 @@ class DecisionGroup:
 
         # implants and well
         box("nsdm", -3970, self.N_DIFF - 125, 4750, n_wide + 125)
-        box("nsdm", self.EQUALISER_ISLAND[0] - 125, self.N_DIFF - 125, self.EQUALISER_ISLAND[1] + 125, n_narrow + 125)
-        box("lvtn", self.EQUALISER_ISLAND[0] - 180, self.N_DIFF - 180, self.EQUALISER_ISLAND[1] + 180, n_narrow + 180)
         box("psdm", -8120, self.P_DIFF - 125, 4750, p_wide + 125)
         box("nsdm", 4750, self.P_DIFF - 125, self.WELL_TAP + 330, p_narrow + 125)
         box("nwell", -8175, self.P_DIFF - 180, self.WELL_TAP + 385, p_wide + 180)
@@ -340,11 +337,6 @@ class DecisionGroup:
             else:
                 stubs.append(("up", net, dx + x, y0 + self.P_DIFF + 100))
 
-        # equalising pair: its ends rise on metal 1 to the input quad's contacts of the same nets
-        for x in self.EQUALISER_CONTACTS:
-            low, high = contacts(x, self.N_DIFF, n_narrow)
-            box("met1", x - 130, low, x + 130, self.P_DIFF + 100)
-
         # latch nets: setn on the upper line to the set inverter, resn on the lower one and across on metal 2
         gate(self.SETN, self.N_DIFF - 130, p_narrow + 130)
         gate(self.RESN, self.N_DIFF - 130, p_narrow + 130)
@@ -361,6 +353,12 @@ class DecisionGroup:
         for net, line in self.SUPPLY_LINES.items():
             xs = [x for x, name in list(self.QUAD_CONTACTS.items()) + list(self.INPUT_CONTACTS.items()) if name == net]
             box("met2", min(xs) - 170, line - 150, max(xs) + 170, line + 150)
+        # the shield between them, on the input quad's supply risers
+        line, left, right = self.SHIELD_LINE
+        box("met2", left, line - 150, right, line + 150)
+        for x, net in self.INPUT_CONTACTS.items():
+            if net == "VDD":
+                via1(x, line)
 
         # set-reset latch gates and pads
         for x in (self.SB, self.TB_GATE, self.T_GATE, self.RB):

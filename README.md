@@ -22,10 +22,10 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| decision time, 2 mV, bottom tap, code 127, extracted | at most 2.0 ns | 0.96 ns | 1.47 ns | 0.69 ns | slice |
-| trim step, top tap, extracted: larger of the mean step and the step from 63 to 64 | at most 2.5 mV | 1.12 mV | 0.96 mV | 1.30 mV | slice |
-| largest trim step across the bank's carries, top tap, extracted (project row) | at most 2.5 mV | 1.18 mV | 1.51 mV | 1.39 mV | slice |
-| trim range, bottom tap, extracted; the code-64 level sits 24.9, 23.2 and 26.6 mV above the tap | at least 30 mV | 36.7 mV | 31.0 mV | 45.0 mV | slice |
+| decision time, 2 mV, bottom tap, code 127, extracted | at most 2.0 ns | 0.96 ns | 1.47 ns | 0.68 ns | slice |
+| trim step, top tap, extracted: larger of the mean step and the step from 63 to 64 | at most 2.5 mV | 1.13 mV | 1.08 mV | 1.30 mV | slice |
+| largest trim step across the bank's carries, top tap, extracted (project row) | at most 2.5 mV | 1.37 mV | 2.26 mV | 1.37 mV | slice |
+| trim range, bottom tap, extracted; the code-64 level sits 24.2, 22.7 and 25.4 mV above the tap | at least 30 mV | 37.1 mV | 31.4 mV | 45.4 mV | slice |
 | largest trim step, 31 taps | at most 2.5 mV | 1.94 mV | 2.42 mV | 2.10 mV | trim |
 | smallest trim range, 31 taps | at least 30 mV | 36.6 mV | 31.6 mV | 46.8 mV | trim |
 | offset sigma before trim | reported | 5.6 to 7.0 mV | 5.8 to 6.7 mV | 6.0 to 7.3 mV | trim |
@@ -53,7 +53,7 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | worst setup and hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.226 ns and 0.131 ns | | | flow |
 | routing violations of the logic | none | 0 | | | flow |
 
-Each figure is from the CI run of commit aa18808 on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0, except the four slice rows, which come from one slice bench run a corner of the present layout outside CI, whose latch has the equalising pair that the layout of aa18808 lacked. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). On the drawn slice the code-64 level sits above the bottom tap (open item hold_coupling), and the trim spends that offset from the lower side before any random offset: at tt, level(0) is 11.8 mV below the tap, 7.8 mV at ss_cold and 18.5 mV at ff_hot. The trim step rows take the larger of the mean step, (level(127) - level(0)) / 127, and the step from 63 to 64; the carry row takes the largest step from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112, which covers every bit's carry. The residual offset and DNL rows of the trim bench give each comparator its own 50 ohm source; on nevka_core, whose comparators share the one VIN pin behind it, the residual sigma after the logic's own calibration fails at every corner (the core's rows of make levels below). Every figure of the benches other than convert is the same as in the CI run of fd3742b, while the convert bench's shift moved by about 2 mV and its aperture spread by under 1 ps, with the codes that the logic's own calibration left (63 to 65). The four slice rows are simulations of the drawn slice, extracted (capacitance only). The SNDR, SFDR and agreement rows come from the error-and-noise model, on parameters that the model bench measured on the schematic at the same corner and sample (the agreement compares the model with the schematic's trimmed levels). The logic rows are RTL simulations in Icarus and the flow rows come from the routed logic in OpenROAD, on which no analog corner bears. Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). The two rows of `make levels` come from schematic runs of it outside CI at each corner, on the cells of c3b2317, whose latch had no equalising pair. Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
+Each figure is from the CI run of commit aa18808 on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0, except the four slice rows, which come from one slice bench run a corner of the present layout outside CI, whose latch lines are shielded as those of aa18808 were not. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). On the drawn slice the code-64 level sits above the bottom tap (open item hold_coupling), and the trim spends that offset from the lower side before any random offset: at tt, level(0) is 12.9 mV below the tap, 8.7 mV at ss_cold and 20.0 mV at ff_hot. The trim step rows take the larger of the mean step, (level(127) - level(0)) / 127, and the step from 63 to 64; the carry row takes the largest step from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112, which covers every bit's carry. At ss_cold those steps run from 0.50 to 2.26 mV, because the top comparator of the drawn slice still carries a decision into the next clock there, within a band of about 0.6 mV (open item latch_memory). The residual offset and DNL rows of the trim bench give each comparator its own 50 ohm source; on nevka_core, whose comparators share the one VIN pin behind it, the residual sigma after the logic's own calibration fails at every corner (the core's rows of make levels below). Every figure of the benches other than convert is the same as in the CI run of fd3742b, while the convert bench's shift moved by about 2 mV and its aperture spread by under 1 ps, with the codes that the logic's own calibration left (63 to 65). The four slice rows are simulations of the drawn slice, extracted (capacitance only). The SNDR, SFDR and agreement rows come from the error-and-noise model, on parameters that the model bench measured on the schematic at the same corner and sample (the agreement compares the model with the schematic's trimmed levels). The logic rows are RTL simulations in Icarus and the flow rows come from the routed logic in OpenROAD, on which no analog corner bears. Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). The two rows of `make levels` come from schematic runs of it outside CI at each corner, on the cells of c3b2317, the same schematic cells as now. Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
@@ -69,7 +69,7 @@ The convert bench calibrates nevka_core through the RTL itself at every corner. 
 
 ## Layout
 
-The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db alone. The ladder's four segments form one res_high_po strip with the tap decoupling beside it. In each comparator the input pair and the latch's cross-coupled pair are common-centroid quads (ABBA), the two hold capacitors are interleaved MIM halves (inp inn inn inp), and both trim banks form one array of unit capacitors whose bands alternate outp, outn, outp, outn, so the array is its own mirror image with the two outputs swapped. The latch, its output inverters and the set-reset latch of each comparator form one group in the lowest row, wired on local interconnect and metal 1. Under the latch's input quad an lvt n island, crossed by the last two input gates, forms the equalising pair that joins the quad's two source nodes while the amplifier outputs are high, so that no decision carries into the next clock. The bank inverters are drawn as fingers up to 3.36 um wide with the schematic's total width a bit, so the extraction takes another width bin for them than the schematic's 0.42 um units. The outn bank's inverters take their inputs from the outp bank's drive nodes, which run as straight metal 3 lines across the banks, so a comparator has no separate trim complement inverters. Inside the bank each row's drive line runs on metal 2 over its own bank's contacts and steps out of the row only to cross the other bank's band. The steps leave even rows on metal 1 and odd rows on metal 2, so each gap between rows holds one track and the rows stand 0.69 um apart, with the gate pads right below the array. That keeps the poly gate columns short and the outputs light. Every port is labelled on metal in the top cell.
+The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db alone. The ladder's four segments form one res_high_po strip with the tap decoupling beside it. In each comparator the input pair and the latch's cross-coupled pair are common-centroid quads (ABBA), the two hold capacitors are interleaved MIM halves (inp inn inn inp), and both trim banks form one array of unit capacitors whose bands alternate outp, outn, outp, outn, so the array is its own mirror image with the two outputs swapped. The latch, its output inverters and the set-reset latch of each comparator form one group in the lowest row, wired on local interconnect and metal 1. The input quad's two source lines, which float through reset, run on metal 2 at a 1.5 um pitch with a supply line midway, because at a 0.45 um pitch their coupling carried each decision into the next clock. The bank inverters are drawn as fingers up to 3.36 um wide with the schematic's total width a bit, so the extraction takes another width bin for them than the schematic's 0.42 um units. The outn bank's inverters take their inputs from the outp bank's drive nodes, which run as straight metal 3 lines across the banks, so a comparator has no separate trim complement inverters. Inside the bank each row's drive line runs on metal 2 over its own bank's contacts and steps out of the row only to cross the other bank's band. The steps leave even rows on metal 1 and odd rows on metal 2, so each gap between rows holds one track and the rows stand 0.69 um apart, with the gate pads right below the array. That keeps the poly gate columns short and the outputs light. Every port is labelled on metal in the top cell.
 
 ![slice layout](doc/nevka_slice.png)
 
@@ -82,7 +82,7 @@ The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db al
 | decision time, 2 mV, bottom tap, code 127, extracted (decide bench) | 0.95 ns at tt, 1.46 ns at ss_cold, 0.69 ns at ff_hot |
 | largest coupling of a trim drive net to outp or outn, extracted | 0.96 fF (outp) and 1.57 fF (outn), at bit 6 |
 
-The decision times, the size and the total wiring are from `signoff run signoff/slice.toml` in the CI run of fd3742b, and the output wiring and drive coupling from its extraction, all of the layout before the latch's equalising pair. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. Magic extracts every unit capacitor and inverter finger as a transistor of its own (1,884 in the slice), so `make extract` merges identical transistors on the same nets into one instance with m (328 remain) and keeps their junction areas and every wiring capacitance. Both configurations simulate that netlist, which signoff checks against the schematic and against Magic's capacitance. The core's configuration gives the slice its layout key, so the slice bench simulates the drawn slice, while the trim, noise, timestep, convert and model benches simulate the schematic.
+The decision times, the size and the total wiring are from `signoff run signoff/slice.toml` in the CI run of fd3742b, and the output wiring and drive coupling from its extraction, all of the layout before the latch's source lines were shielded. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. Magic extracts every unit capacitor and inverter finger as a transistor of its own (1,884 in the slice), so `make extract` merges identical transistors on the same nets into one instance with m (328 remain) and keeps their junction areas and every wiring capacitance. Both configurations simulate that netlist, which signoff checks against the schematic and against Magic's capacitance. The core's configuration gives the slice its layout key, so the slice bench simulates the drawn slice, while the trim, noise, timestep, convert and model benches simulate the schematic.
 
 ## Cost
 
@@ -94,7 +94,7 @@ Figures from the CI run of aa18808 on a clean clone (`make test`, seven jobs on 
 | convert | nevka_core with the calibration RTL in d_cosim: 4 to reset and raise TM, 73 of calibration, 101 of staircase | 178 | 3 | 11.1 to 12.4 s | 105 min |
 | model | the array, then nevka_core, then .noise at two taps | 43 of the array and 16 of the core at tt, 24 and 16 elsewhere | 6, and 2 for the planted fault | 8.7 to 9.3 s and 12.0 to 13.1 s | 48 min, and about 20 for the fault |
 | levels (make levels, outside CI) | nevka_core with the calibration RTL and a mismatch sample: 4 to reset and raise TM, 73 of calibration, 5 to settle and leave TM, 31 on the taps, then the search | 251 and 237 at tt, 251 at ss_cold, 249 at ff_hot | 2 a corner | 14.8 to 15.3 s with two or three jobs at ss_cold and ff_hot, 19.2 to 19.8 s at tt beside up to seven other jobs, outside CI | 159 min at tt, 127 at ss_cold, 125 at ff_hot |
-| slice | the extracted slice on the phase lines, at each end of the range | 234 in runs of this layout outside CI (81 in the CI run, before the search across the carries) | 3, and 3 for the planted fault | 2.10 to 2.18 s in runs of this layout, beside six other jobs | about 25 min, and about as much for the fault |
+| slice | the extracted slice on the phase lines, at each end of the range | 234 in runs of this layout outside CI (81 in the CI run, before the search across the carries) | 3, and 3 for the planted fault | 1.83 to 2.10 s in runs of this layout, beside up to seven other jobs | about 23 min, and about as much for the fault |
 | flow | the logic through OpenROAD-flow-scripts | | 1 | | 3.2 min |
 | timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.73 to 1.81 s and 0.51 to 0.58 s | 1.8 min |
 | noise | one comparator, .noise | 2 | 3 | | 0.1 min |
