@@ -128,12 +128,12 @@ Timing
    * - CAL_START to CAL_DONE
      - 73 clocks (logic bench, RTL in Icarus)
    * - Comparator decision at 2 mV overdrive, bottom tap, code 127, extracted drawn slice
-     - at most 1.47 ns (slice bench, ss_cold, extracted, a run of this layout outside CI)
+     - at most 1.47 ns (slice bench, ss_cold, extracted, CI run of 6ee7ea2)
 
 Results
 -------
 
-Every figure below is from the CI run of commit aa18808 on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. The four rows of the drawn slice come from one slice bench run a corner of the present layout outside CI, whose latch lines are shielded as those of aa18808 were not. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). The largest step between adjacent codes is taken over the bank's carries, from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112; at ss_cold they run from 0.50 to 2.26 mV, because the drawn slice's top comparator still carries a decision into the next clock there, within about 0.6 mV (open item). The core's residual sigma and its DNL come from schematic runs of ``make levels`` outside CI at each corner, on the cells of c3b2317, the same schematic cells as now. Figures marked open miss their limit and are listed with their reasons in the project's open items.
+Every figure below is from the CI run of commit aa18808 on a clean clone, which ran ``signoff run`` on the core's configuration and on the drawn slice's. Transistor figures are schematic simulations of the cells with estimated wire loads, except where the source says extracted, and the SNDR and SFDR come from the error-and-noise model with parameters that the model bench measured on the schematic at the same corner and sample. Where mismatch samples are run, the worst is given. The four rows of the drawn slice come from the clean-clone CI run of 6ee7ea2, whose latch lines are shielded as those of aa18808 were not; that run gave every other row the same figure. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). The largest step between adjacent codes is taken over the bank's carries, from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112; at ss_cold they run from 0.50 to 2.26 mV, because the drawn slice's top comparator still carries a decision into the next clock there, within about 0.6 mV (open item). The core's residual sigma and its DNL come from schematic runs of ``make levels`` outside CI at each corner, on the cells of c3b2317, the same schematic cells as now. Figures marked open miss their limit and are listed with their reasons in the project's open items.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ Every figure below is from the CI run of commit aa18808 on a clean clone, which 
      - 0.96 ns
      - 1.47 ns
      - 0.68 ns
-     - slice bench, extracted, one run a corner of this layout outside CI
+     - slice bench, extracted, CI run of 6ee7ea2
    * - Trim step at the top tap, drawn slice: larger of the mean step and the step from 63 to 64
      - 2.5 mV
      - 1.13 mV

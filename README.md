@@ -53,7 +53,7 @@ Nevka is a 5-bit, 200 MS/s flash ADC hard macro in SKY130 (sky130A) for the eye 
 | worst setup and hold slack of the routed logic, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.226 ns and 0.131 ns | | | flow |
 | routing violations of the logic | none | 0 | | | flow |
 
-Each figure is from the CI run of commit aa18808 on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0, except the four slice rows, which come from one slice bench run a corner of the present layout outside CI, whose latch lines are shielded as those of aa18808 were not. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). On the drawn slice the code-64 level sits above the bottom tap (open item hold_coupling), and the trim spends that offset from the lower side before any random offset: at tt, level(0) is 12.9 mV below the tap, 8.7 mV at ss_cold and 20.0 mV at ff_hot. The trim step rows take the larger of the mean step, (level(127) - level(0)) / 127, and the step from 63 to 64; the carry row takes the largest step from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112, which covers every bit's carry. At ss_cold those steps run from 0.50 to 2.26 mV, because the top comparator of the drawn slice still carries a decision into the next clock there, within a band of about 0.6 mV (open item latch_memory). The residual offset and DNL rows of the trim bench give each comparator its own 50 ohm source; on nevka_core, whose comparators share the one VIN pin behind it, the residual sigma after the logic's own calibration fails at every corner (the core's rows of make levels below). Every figure of the benches other than convert is the same as in the CI run of fd3742b, while the convert bench's shift moved by about 2 mV and its aperture spread by under 1 ps, with the codes that the logic's own calibration left (63 to 65). The four slice rows are simulations of the drawn slice, extracted (capacitance only). The SNDR, SFDR and agreement rows come from the error-and-noise model, on parameters that the model bench measured on the schematic at the same corner and sample (the agreement compares the model with the schematic's trimmed levels). The logic rows are RTL simulations in Icarus and the flow rows come from the routed logic in OpenROAD, on which no analog corner bears. Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). The two rows of `make levels` come from schematic runs of it outside CI at each corner, on the cells of c3b2317, the same schematic cells as now. Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
+Each figure is from the CI run of commit aa18808 on a clean clone (`make test` in .ci/run, which runs `signoff run signoff/nevka.toml`), which exited 0, except the four slice rows, which come from the clean-clone CI run of 6ee7ea2, whose latch lines are shielded as those of aa18808 were not; that run gave every other row the same figure as aa18808, since the schematic cells are the same. Trim range is the smaller of level(127) - level(64) and level(64) - level(0). On the drawn slice the code-64 level sits above the bottom tap (open item hold_coupling), and the trim spends that offset from the lower side before any random offset: at tt, level(0) is 12.9 mV below the tap, 8.7 mV at ss_cold and 20.0 mV at ff_hot. The trim step rows take the larger of the mean step, (level(127) - level(0)) / 127, and the step from 63 to 64; the carry row takes the largest step from code c - 1 to c for c = 2, 4, 8, 16, 32, 48, 64, 80, 96 and 112, which covers every bit's carry. At ss_cold those steps run from 0.50 to 2.26 mV, because the top comparator of the drawn slice still carries a decision into the next clock there, within a band of about 0.6 mV (open item latch_memory). The residual offset and DNL rows of the trim bench give each comparator its own 50 ohm source; on nevka_core, whose comparators share the one VIN pin behind it, the residual sigma after the logic's own calibration fails at every corner (the core's rows of make levels below). Every figure of the benches other than convert is the same as in the CI run of fd3742b, while the convert bench's shift moved by about 2 mV and its aperture spread by under 1 ps, with the codes that the logic's own calibration left (63 to 65). The four slice rows are simulations of the drawn slice, extracted (capacitance only). The SNDR, SFDR and agreement rows come from the error-and-noise model, on parameters that the model bench measured on the schematic at the same corner and sample (the agreement compares the model with the schematic's trimmed levels). The logic rows are RTL simulations in Icarus and the flow rows come from the routed logic in OpenROAD, on which no analog corner bears. Every other figure is a schematic simulation of the cells with estimated wire loads, which are the cells of the CI runs of 3efa0b8 and ca39348 and gave the same figures. The noise figure is an estimate from .noise. Trim figures are the worst of the mismatch samples that the limits ask for (five at tt, three at each other corner and three at 250 MS/s, fixed seeds), and model figures the worst of two samples. The trimmed-once rows calibrate at the corner's own supply and temperature, keep the codes, and search the levels again with the same sample at the ends of 1.7 to 1.9 V and 0 to 85 C farther from them (1.7 V and 85 C at tt, 1.9 V and 85 C at ss_cold, 1.7 V and 0 C at ff_hot). The two rows of `make levels` come from schematic runs of it outside CI at each corner, on the cells of c3b2317, the same schematic cells as now. Rows marked open stand in `signoff/pending` with their reasons. The schematic's estimates are lighter than the drawn slice's wiring (5 fF against about 19.5 fF on each amplifier output, and about a quarter of the drawn phase-pin load), so the array's ranges and the core's power are optimistic, which also stands in `signoff/pending`. The Crossings document gives the slice, noise and convert benches at five more corners.
 
 Every bench decides at consecutive clocks of one transient that halts between clocks, so each decision follows the one before it at the real clock rate, 250 MS/s included. The input moves in the tracking phase before each sampling edge, with a 50 ps edge through its 50 ohm source. The convert bench drives a rising staircase: half an LSB below VREFN for code 0, then for each tap one sample exactly on the tap (the shift between test mode and conversion), one on a 0.2 V/ns slope through the tap that starts 1.9 ns before the clock pin's edge (the aperture delay, from the held input's change over the slope), and one in the middle of the code above it. Missing codes and reversals are counted over the flat samples. Transients run with reltol 2e-4 and a 1 ns largest step, with KLU for the array and the core. The timestep bench replays a 5 ps run's inputs with these settings.
 
@@ -79,14 +79,14 @@ The four-comparator slice is drawn by `layout/nevka_slice.py` with klayout.db al
 | DRC, KLayout's deck and Magic's | no violation |
 | LVS | devices and ports match (340 devices, 44 ports) |
 | extracted wiring (capacitance only) | 4.02 pF in the slice, and 19.55 to 19.67 fF on outp and 19.33 to 19.45 fF on outn |
-| decision time, 2 mV, bottom tap, code 127, extracted (decide bench) | 0.95 ns at tt, 1.46 ns at ss_cold, 0.69 ns at ff_hot |
+| decision time, 2 mV, bottom tap, code 127, extracted (decide bench) | 0.97 ns at tt, 1.49 ns at ss_cold, 0.69 ns at ff_hot |
 | largest coupling of a trim drive net to outp or outn, extracted | 0.96 fF (outp) and 1.57 fF (outn), at bit 6 |
 
-The decision times, the size and the total wiring are from `signoff run signoff/slice.toml` in the CI run of fd3742b, and the output wiring and drive coupling from its extraction, all of the layout before the latch's source lines were shielded. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. Magic extracts every unit capacitor and inverter finger as a transistor of its own (1,884 in the slice), so `make extract` merges identical transistors on the same nets into one instance with m (328 remain) and keeps their junction areas and every wiring capacitance. Both configurations simulate that netlist, which signoff checks against the schematic and against Magic's capacitance. The core's configuration gives the slice its layout key, so the slice bench simulates the drawn slice, while the trim, noise, timestep, convert and model benches simulate the schematic.
+The decision times are from `signoff run signoff/slice.toml` in the CI run of 6ee7ea2, and the size, the total wiring, the output wiring and the drive coupling from the CI run of fd3742b and its extraction, before the latch's source lines were shielded. The decide bench finds the level on the second decision of each transient, because only the first starts from fully precharged outputs. Magic extracts every unit capacitor and inverter finger as a transistor of its own (1,884 in the slice), so `make extract` merges identical transistors on the same nets into one instance with m (328 remain) and keeps their junction areas and every wiring capacitance. Both configurations simulate that netlist, which signoff checks against the schematic and against Magic's capacitance. The core's configuration gives the slice its layout key, so the slice bench simulates the drawn slice, while the trim, noise, timestep, convert and model benches simulate the schematic.
 
 ## Cost
 
-Figures from the CI run of aa18808 on a clean clone (`make test`, seven jobs on eight cores for the core's sign-off run and one more for the slice's beside it). The whole `make test` took 64 minutes of wall time and 296 core-minutes of CPU, and the machine's memory in use peaked at 18.6 GB. The core's sign-off run took 64 minutes: 51 for its benches and 13 for its planted faults, which start once every bench has ended. The slice's run took 1.8 minutes beside it. The clean-clone run of 1f66635 on a slower machine, with the same benches and figures, took 77 minutes and 375 core-minutes, at 13.0 to 14.9 s a clock of the array and 13.8 to 15.5 s a clock of the core, and its memory in use also peaked at 18.6 GB.
+Figures from the CI run of aa18808 on a clean clone (`make test`, seven jobs on eight cores for the core's sign-off run and one more for the slice's beside it). The whole `make test` took 64 minutes of wall time and 296 core-minutes of CPU, and the machine's memory in use peaked at 18.6 GB. The core's sign-off run took 64 minutes: 51 for its benches and 13 for its planted faults, which start once every bench has ended. The slice's run took 1.8 minutes beside it. The clean-clone run of 1f66635 on a slower machine, with the same benches and figures, took 77 minutes and 375 core-minutes, at 13.0 to 14.9 s a clock of the array and 13.8 to 15.5 s a clock of the core, and its memory in use also peaked at 18.6 GB. The clean-clone run of 6ee7ea2, with the slice bench's search across the carries, took 100 minutes and 506 core-minutes on this machine, whose clocks ran slower than in the earlier runs, at 13.8 to 16.7 s a clock of the array and 18.2 to 21.8 s a clock of the core, with its planted faults taking 19 minutes, and its memory in use peaked at 18.4 GB.
 
 | bench | circuit | clocks a run | runs | CPU a clock | CPU in all |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Figures from the CI run of aa18808 on a clean clone (`make test`, seven jobs on 
 | convert | nevka_core with the calibration RTL in d_cosim: 4 to reset and raise TM, 73 of calibration, 101 of staircase | 178 | 3 | 11.1 to 12.4 s | 105 min |
 | model | the array, then nevka_core, then .noise at two taps | 43 of the array and 16 of the core at tt, 24 and 16 elsewhere | 6, and 2 for the planted fault | 8.7 to 9.3 s and 12.0 to 13.1 s | 48 min, and about 20 for the fault |
 | levels (make levels, outside CI) | nevka_core with the calibration RTL and a mismatch sample: 4 to reset and raise TM, 73 of calibration, 5 to settle and leave TM, 31 on the taps, then the search | 251 and 237 at tt, 251 at ss_cold, 249 at ff_hot | 2 a corner | 14.8 to 15.3 s with two or three jobs at ss_cold and ff_hot, 19.2 to 19.8 s at tt beside up to seven other jobs, outside CI | 159 min at tt, 127 at ss_cold, 125 at ff_hot |
-| slice | the extracted slice on the phase lines, at each end of the range | 234 in runs of this layout outside CI (81 in the CI run, before the search across the carries) | 3, and 3 for the planted fault | 1.83 to 2.10 s in runs of this layout, beside up to seven other jobs | about 23 min, and about as much for the fault |
+| slice | the extracted slice on the phase lines, at each end of the range | 234 (81 in the CI run of aa18808, before the search across the carries) | 3, and 3 for the planted fault | 2.41 to 2.57 s in the CI run of 6ee7ea2 | 29 min in that run, and about as much for the fault |
 | flow | the logic through OpenROAD-flow-scripts | | 1 | | 3.2 min |
 | timestep | three comparators, at 5 ps and at the benches' settings | 2 x 15 | 3 | 1.73 to 1.81 s and 0.51 to 0.58 s | 1.8 min |
 | noise | one comparator, .noise | 2 | 3 | | 0.1 min |
